@@ -18,7 +18,7 @@ SPICE := $(CELLS:%=$(BUILD)/extracted/%.spice)
 
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
-.PHONY: all cdl gds lef extract views signoff test tests clean
+.PHONY: all cdl gds lef extract views signoff test tests compare clean
 
 all: cdl gds lef
 
@@ -49,6 +49,11 @@ $(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds $(BUILD)/cdl/%.cdl
 views: cdl lef
 	cp $(CDL) views/cdl/
 	cp $(LEF) views/lef/
+
+# Kit latch through the node bench, the pair charge and the node tables;
+# not part of CI
+compare: all
+	tclsh inject/compare.tcl
 
 signoff: all
 	signoff run $(CONFIG)

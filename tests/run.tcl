@@ -44,5 +44,17 @@ foreach {name command} [list \
     }
 }
 
+# Print the one list of what is not met yet, whole
+if {[file readable signoff/pending]} {
+    set handle [open signoff/pending r]
+    set rows [split [string trimright [read $handle]] \n]
+    close $handle
+    puts "== signoff/pending: [llength $rows] rows"
+    puts [join $rows \n]
+} else {
+    puts "no signoff/pending"
+    incr failed
+}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -1,0 +1,538 @@
+# Upset injection bench core
+
+set inject_dir [file dirname [file normalize [info script]]]
+source [file join $inject_dir .. common spec.tcl]
+source [file join $inject_dir netlist.tcl]
+source [file join $inject_dir states.tcl]
+source [file join $inject_dir spice.tcl]
+source [file join $inject_dir search.tcl]
+
+namespace eval bench {
+    # Strike of Eq. (1), by role: rise and fall time constants in ps
+    variable rise_ps 50
+    variable fall_ps 200
+
+    # Strike time after the start of hold, and hold end after the strike
+    variable strike_ns 0.1
+    variable settle_ns 4.0
+
+    # Load on the output, and the share of the supply that a judged node
+    # may stray from its right value
+    variable load_ff 2.0
+    variable limit 0.1
+
+    # Long unstruck hold run
+    variable long_ms 10.0
+
+    # Delivered charge against the asked one
+    variable charge_tolerance 0.01
+
+    # Time step limit of struck and control runs
+    variable tmax_ps 20
+
+    variable supplies {VDD VSS}
+
+    # Struck runs made so far
+    variable runs 0
+}
+
+proc bench::usage {message} {
+    error "$message"
+}
+
+# Options of a bench script; defaults come from signoff's environment
+proc bench::options {script arguments} {
+    global env inject_dir
+    set cell [lindex $arguments 0]
+    if {$cell eq "" || [string index $cell 0] eq "-"} {
+        error "usage: tclsh $script CELL ?-spec FILE? ?-netlist FILE? ?-header FILE? ?-dir DIR? ?-vdd V? ?-nodes LIST? ?-every-state? ?-jobs N? ?-charge FC? ?-corner NAME?"
+    }
+    set options [dict create cell $cell spec {} netlist {} header {} dir {} vdd {} \
+        nodes {} every 0 jobs {} charge {} corner {}]
+    set rest [lrange $arguments 1 end]
+    while {[llength $rest]} {
+        set rest [lassign $rest flag]
+        switch -- $flag {
+            -spec - -netlist - -header - -dir - -vdd - -nodes - -jobs - -charge - -corner {
+                if {![llength $rest]} {
+                    error "$cell: $flag needs a value"
+                }
+                set rest [lassign $rest value]
+                dict set options [string range $flag 1 end] $value
+            }
+            -every-state {
+                dict set options every 1
+            }
+            default {
+                error "$cell: unknown option $flag"
+            }
+        }
+    }
+
+    # Defaults from signoff's environment
+    foreach {key variable} {netlist SIGNOFF_NETLIST header SIGNOFF_HEADER dir SIGNOFF_DIR
+            vdd SIGNOFF_VDD corner SIGNOFF_CORNER} {
+        if {[dict get $options $key] eq "" && [info exists env($variable)]} {
+            dict set options $key $env($variable)
+        }
+    }
+    foreach key {netlist header dir vdd} {
+        if {[dict get $options $key] eq ""} {
+            error "$cell: no $key given (-$key, or signoff's environment)"
+        }
+    }
+    if {![string is double -strict [dict get $options vdd]] || [dict get $options vdd] <= 0} {
+        error "$cell: supply '[dict get $options vdd]' is not a voltage"
+    }
+    if {[dict get $options spec] eq ""} {
+        set own cells/$cell/$cell.yaml
+        set kit [file join $inject_dir kit $cell.yaml]
+        dict set options spec [expr {[file exists $own] ? $own : $kit}]
+    }
+    if {[dict get $options jobs] eq ""} {
+        dict set options jobs [expr {[info exists env(TILCO_JOBS)] ? $env(TILCO_JOBS) : [cores]}]
+    }
+    if {![string is integer -strict [dict get $options jobs]] || [dict get $options jobs] < 1} {
+        error "$cell: jobs '[dict get $options jobs]' is not a count"
+    }
+    if {![file readable [dict get $options header]]} {
+        error "$cell: no corner header [dict get $options header]"
+    }
+    dict set options dir [file normalize [dict get $options dir]]
+    dict set options header [file normalize [dict get $options header]]
+    return $options
+}
+
+proc bench::cores {} {
+    if {[catch {exec nproc} count]} {
+        return 2
+    }
+    return $count
+}
+
+# Read the spec file and netlist, and write the exposed netlist
+proc bench::setup {options} {
+    set cell [dict get $options cell]
+    set dir [dict get $options dir]
+    file mkdir $dir
+    set spec [spec::read [dict get $options spec]]
+    if {[dict get $spec cell] ne $cell} {
+        error "$cell: spec file [dict get $options spec] is for [dict get $spec cell]"
+    }
+    set netlist [cellnet::read [dict get $options netlist] $cell]
+    set exposed [file join $dir $cell.exposed.spice]
+    set ports [cellnet::expose $netlist $exposed]
+    set states [states::of $spec]
+
+    # Judged nets: storage nodes and outputs, in the netlist's spelling
+    set judged {}
+    foreach node [concat [dict get $spec storage] [dict get $spec outputs]] {
+        lappend judged [cellnet::find $netlist $node]
+    }
+    foreach port [concat [dict get $spec inputs] $bench::supplies] {
+        cellnet::find $netlist $port
+    }
+    return [dict create cell $cell options $options spec $spec netlist $netlist \
+        exposed $exposed ports $ports states $states judged [lsort -unique $judged] \
+        vdd [dict get $options vdd] header [dict get $options header] dir $dir]
+}
+
+# Nets that are struck: all but the supplies and the inputs, which ideal
+# sources drive
+proc bench::struck_nets {context} {
+    set spec [dict get $context spec]
+    set skipped [concat $bench::supplies [dict get $spec inputs]]
+    set result {}
+    foreach net [dict get $context ports] {
+        if {[lsearch -nocase -exact $skipped $net] < 0} {
+            lappend result $net
+        }
+    }
+    return $result
+}
+
+proc bench::skipped_nets {context} {
+    set spec [dict get $context spec]
+    return [concat $bench::supplies [dict get $spec inputs]]
+}
+
+proc bench::state {context name} {
+    foreach state [dict get $context states] {
+        if {[dict get $state name] eq $name} {
+            return $state
+        }
+    }
+    error "[dict get $context cell]: no hold state $name"
+}
+
+# Deck lines shared by control and struck runs
+proc bench::preamble {context title} {
+    variable load_ff
+    set cell [dict get $context cell]
+    set spec [dict get $context spec]
+    set lines [list "* $title" \
+        ".include [dict get $context header]" \
+        ".include [dict get $context exposed]" \
+        "xdut [join [dict get $context ports]] $cell" \
+        "vvdd VDD 0 [dict get $context vdd]" \
+        "vvss VSS 0 0"]
+    foreach output [dict get $spec outputs] {
+        lappend lines "cload_$output $output 0 ${load_ff}f"
+    }
+    return $lines
+}
+
+proc bench::write {path lines} {
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    puts $handle ".end"
+    close $handle
+}
+
+# Control deck of one state: write phase through ramps, then hold
+proc bench::control_deck {context state path} {
+    set lines [preamble $context "control run of [dict get $context cell], state [dict get $state name]"]
+    set vdd [dict get $context vdd]
+    dict for {port wave} [dict get $state write] {
+        set points {}
+        foreach {time level} $wave {
+            lappend points ${time}n [expr {$level * $vdd}]
+        }
+        lappend lines "vin_$port $port 0 PWL([join $points])"
+    }
+    write $path $lines
+}
+
+# Hold end of a control run, in ns
+proc bench::control_end_ns {} {
+    variable strike_ns
+    variable settle_ns
+    return [expr {$states::hold_ns + $strike_ns + $settle_ns}]
+}
+
+# Control runs of one state: the short run gives the operating point of
+# every struck run, the long run finds nodes held only by their own charge
+proc bench::control {context state} {
+    variable tmax_ps
+    variable long_ms
+    set cell [dict get $context cell]
+    set name [dict get $state name]
+    set folder [file join [dict get $context dir] control [string map {" " _} $name]]
+    file mkdir $folder
+    set deck [file join $folder control.cir]
+    control_deck $context $state $deck
+    set end [control_end_ns]
+    set nets [dict get $context ports]
+
+    set session [spice::start $folder $deck]
+    try {
+        # Short run
+        set commands [list "tran 10p ${end}n 0 ${tmax_ps}p"]
+        set index 0
+        foreach net $nets {
+            lappend commands "meas tran tb_end[incr index] find v($net) at=${end}n"
+        }
+        set short [spice::values [spice::send $session [join $commands \n]]]
+        set voltages {}
+        set index 0
+        foreach net $nets {
+            dict set voltages $net [spice::value $short tb_end[incr index]]
+        }
+        set problem [judge_hold $context $state $voltages {}]
+        if {$problem ne ""} {
+            error "$cell: state $name fails the unstruck control run: $problem"
+        }
+
+        # Long run, with the step limit lifted
+        set long_end [expr {$long_ms * 1e-3}]
+        set commands [list "destroy all" "reset" "set nostepsizelimit" \
+            "tran 10n $long_end" "let points = length(time)" "print points"]
+        set index 0
+        foreach net [dict get $context judged] {
+            lappend commands "meas tran tb_judged[incr index] find v($net) at=$long_end"
+        }
+        set long [spice::values [spice::send $session [join $commands \n]]]
+        set points [expr {int([spice::value $long points])}]
+        set held {}
+        set index 0
+        foreach net [dict get $context judged] {
+            dict set held $net [spice::value $long tb_judged[incr index]]
+        }
+        set problem [judge_hold $context $state $held [right_values $context $voltages]]
+        if {$problem ne ""} {
+            error "$cell: state $name fails the unstruck $long_ms ms hold run: $problem"
+        }
+    } on error {message} {
+        spice::stop $session
+        if {![string match "$cell: *" $message]} {
+            set message "$cell: state $name, control run: $message"
+        }
+        error $message
+    }
+    spice::stop $session
+    return [dict create voltages $voltages right [right_values $context $voltages] points $points]
+}
+
+# Right value of every judged net, from the control run
+proc bench::right_values {context voltages} {
+    set vdd [dict get $context vdd]
+    set right {}
+    foreach net [dict get $context judged] {
+        dict set right $net [expr {[dict get $voltages $net] > $vdd / 2.0 ? 1 : 0}]
+    }
+    return $right
+}
+
+# Problem with judged nets at hold end, or "" when all are right. With no
+# right values given, each must be near a rail and the output must hold
+# the stored value.
+proc bench::judge_hold {context state voltages right} {
+    variable limit
+    set vdd [dict get $context vdd]
+    set output [cellnet::find [dict get $context netlist] [dict get $state output]]
+    if {$right eq ""} {
+        set right [right_values $context $voltages]
+        dict set right $output [dict get $state stored]
+    }
+    set wrong {}
+    foreach net [dict get $context judged] {
+        set voltage [dict get $voltages $net]
+        if {abs($voltage - [dict get $right $net] * $vdd) > $limit * $vdd} {
+            lappend wrong [format "%s at %.3f V, not %g" $net $voltage [expr {[dict get $right $net] * $vdd}]]
+        }
+    }
+    return [join $wrong ", "]
+}
+
+# Struck deck: hold levels and operating point as parameters, and a pair
+# of strike sources on each struck net, one into the node from VDD and
+# one out of it to VSS, of which the polarity parameters enable one
+proc bench::struck_deck {context targets path} {
+    variable rise_ps
+    variable fall_ps
+    variable strike_ns
+    set lines [preamble $context "struck runs of [dict get $context cell] at [join $targets {, }]"]
+    set parameters [list "qs=1f" "tr=${rise_ps}p" "tf=${fall_ps}p" "t0=${strike_ns}n"]
+    foreach port [dict get $context spec inputs] {
+        lappend parameters "level_[string tolower $port]=0"
+    }
+    set index 0
+    foreach net [dict get $context ports] {
+        lappend parameters "ic[incr index]=0"
+    }
+    set index 0
+    foreach net $targets {
+        incr index
+        lappend parameters "up$index=0" "down$index=0"
+    }
+    lappend lines ".param [join $parameters]"
+    foreach port [dict get $context spec inputs] {
+        lappend lines "vin_$port $port 0 {level_[string tolower $port]*[dict get $context vdd]}"
+    }
+    set index 0
+    foreach net $targets {
+        incr index
+        lappend lines \
+            "vsource$index VDD source$index 0" \
+            "iup$index source$index $net EXP(0 {up$index*qs/(tf-tr)} {t0} {tr} {t0} {tf})" \
+            "idown$index $net sink$index EXP(0 {down$index*qs/(tf-tr)} {t0} {tr} {t0} {tf})" \
+            "vsink$index sink$index 0 0"
+    }
+    set conditions {}
+    set index 0
+    foreach net [dict get $context ports] {
+        lappend conditions "v($net)={ic[incr index]}"
+    }
+    lappend lines ".ic [join $conditions]"
+    write $path $lines
+}
+
+# A session on a struck deck, and the state it was last set to
+proc bench::open_struck {context targets folder} {
+    file mkdir $folder
+    set deck [file join $folder struck.cir]
+    struck_deck $context $targets $deck
+    return [dict create channel [spice::start $folder $deck] targets $targets state {}]
+}
+
+# One struck run; returns the judged voltages at hold end, the output's
+# extremes and the delivered charge of each struck net
+proc bench::strike {context sessionVar controls state charge_fc} {
+    upvar 1 $sessionVar session
+    variable strike_ns
+    variable settle_ns
+    variable tmax_ps
+    variable charge_tolerance
+    set name [dict get $state name]
+    set control [dict get $controls $name]
+    set voltages [dict get $control voltages]
+    set vdd [dict get $context vdd]
+    set targets [dict get $session targets]
+
+    # Operating point and hold levels of the state
+    set commands {}
+    if {[dict get $session state] ne $name} {
+        foreach port [dict get $context spec inputs] {
+            lappend commands "alterparam level_[string tolower $port]=[dict get $state hold $port]"
+        }
+        set index 0
+        foreach net [dict get $context ports] {
+            lappend commands "alterparam ic[incr index]=[dict get $voltages $net]"
+        }
+    }
+
+    # Polarity of each struck net by the value it holds
+    set index 0
+    foreach net $targets {
+        incr index
+        set high [expr {[dict get $voltages $net] > $vdd / 2.0}]
+        lappend commands "alterparam up$index=[expr {!$high}]" "alterparam down$index=$high"
+    }
+    lappend commands "alterparam qs=[format %.6g $charge_fc]f" "reset"
+
+    set end [expr {$strike_ns + $settle_ns}]
+    lappend commands "tran 10p ${end}n 0 ${tmax_ps}p"
+    set index 0
+    foreach net [dict get $context judged] {
+        lappend commands "meas tran tb_judged[incr index] find v($net) at=${end}n"
+    }
+    set output [cellnet::find [dict get $context netlist] [dict get $state output]]
+    lappend commands "meas tran tb_out_max max v($output) from=0 to=${end}n" \
+        "meas tran tb_out_min min v($output) from=0 to=${end}n"
+    set index 0
+    foreach net $targets {
+        incr index
+        lappend commands "meas tran tb_qup$index integ i(vsource$index) from=0 to=${end}n" \
+            "meas tran tb_qdown$index integ i(vsink$index) from=0 to=${end}n"
+    }
+    lappend commands "destroy all"
+    set values [spice::values [spice::send [dict get $session channel] [join $commands \n]]]
+    dict set session state $name
+    incr bench::runs
+
+    set result [dict create voltages {} delivered {}]
+    set index 0
+    foreach net [dict get $context judged] {
+        dict set result voltages $net [spice::value $values tb_judged[incr index]]
+    }
+    dict set result out_max [spice::value $values tb_out_max]
+    dict set result out_min [spice::value $values tb_out_min]
+    set index 0
+    foreach net $targets {
+        incr index
+        set delivered [expr {([spice::value $values tb_qup$index] + [spice::value $values tb_qdown$index]) * 1e15}]
+        if {abs($delivered - $charge_fc) > $charge_tolerance * $charge_fc} {
+            error [format "charge delivered to %s is %.4g fC, not %.4g fC" $net $delivered $charge_fc]
+        }
+        dict set result delivered $net $delivered
+    }
+    return $result
+}
+
+# Outcome of a struck run: recovered (every judged net right at hold end),
+# output correct at hold end, and tolerated (the output never crossed half
+# the supply)
+proc bench::outcome {context controls state result} {
+    set name [dict get $state name]
+    set right [dict get $controls $name right]
+    set recovered [expr {[judge_hold $context $state [dict get $result voltages] $right] eq ""}]
+    set output [cellnet::find [dict get $context netlist] [dict get $state output]]
+    set vdd [dict get $context vdd]
+    set value [dict get $right $output]
+    set correct [expr {abs([dict get $result voltages $output] - $value * $vdd) <= $bench::limit * $vdd}]
+    if {$value} {
+        set tolerated [expr {[dict get $result out_min] >= $vdd / 2.0}]
+    } else {
+        set tolerated [expr {[dict get $result out_max] <= $vdd / 2.0}]
+    }
+    return [dict create recovered $recovered correct $correct tolerated $tolerated]
+}
+
+# Run every state's control runs in parallel and return them by state name
+proc bench::controls {context} {
+    set tasks {}
+    foreach state [dict get $context states] {
+        lappend tasks [list bench::control_task $context $state]
+    }
+    set results [pool::run $tasks [dict get $context options jobs]]
+    set controls {}
+    foreach state [dict get $context states] result $results {
+        set name [dict get $state name]
+        dict set controls $name $result
+        puts [format "control %s: right at hold end, %d time points in the %g ms run" \
+            $name [dict get $result points] $bench::long_ms]
+    }
+    return $controls
+}
+
+proc bench::control_task {context state} {
+    return [control $context $state]
+}
+
+# Format a charge in fC
+proc bench::fc {charge} {
+    if {$charge eq "Inf"} {
+        return "above Qmax"
+    }
+    return [format %.3g $charge]
+}
+
+namespace eval pool {
+    variable running 0
+}
+
+# Run tasks as coroutines, at most jobs at once; returns their results in
+# order, or raises the first error after every started task has ended
+proc pool::run {tasks jobs} {
+    variable results
+    variable errors
+    variable running
+    variable queue
+    set results [lrepeat [llength $tasks] {}]
+    set errors {}
+    set running 0
+    set queue {}
+    set index 0
+    foreach task $tasks {
+        lappend queue [list $index $task]
+        incr index
+    }
+    fill $jobs
+    while {$running > 0} {
+        vwait pool::running
+    }
+    if {[llength $errors]} {
+        error [join $errors \n]
+    }
+    return $results
+}
+
+proc pool::fill {jobs} {
+    variable running
+    variable queue
+    variable errors
+    while {$running < $jobs && [llength $queue] && ![llength $errors]} {
+        set queue [lassign $queue item]
+        lassign $item index task
+        incr running
+        coroutine ::pool::task$index ::pool::body $index $task $jobs
+    }
+}
+
+proc pool::body {index task jobs} {
+    variable results
+    variable errors
+    variable running
+    if {[catch {{*}$task} result]} {
+        lappend errors $result
+    } else {
+        lset results $index $result
+    }
+    after 0 [list pool::finish $jobs]
+}
+
+proc pool::finish {jobs} {
+    variable running
+    incr running -1
+    fill $jobs
+}

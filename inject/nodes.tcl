@@ -1,0 +1,114 @@
+# Critical charge of every node of one cell
+
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
+
+# Search one net in every state, in a session of its own
+proc node_task {context controls net} {
+    set folder [file join [dict get $context dir] runs $net]
+    set ::sessions($net) [bench::open_struck $context [list $net] $folder]
+    set names [lmap state [dict get $context states] {dict get $state name}]
+    try {
+        set result [search::node [list node_judge $context $controls $net] $names \
+            [dict get $context options every]]
+    } on error {message} {
+        error "[dict get $context cell]: node $net, $message"
+    } finally {
+        spice::stop [dict get $::sessions($net) channel]
+    }
+    set count [incr ::finished]
+    if {[dict get $result qcrit] eq ""} {
+        puts [format "node %s: above Qmax in every state (%d of %d)" $net $count $::total]
+    } else {
+        puts [format "node %s: %s fC in state %s (%d of %d)" $net \
+            [bench::fc [dict get $result qcrit]] [dict get $result state] $count $::total]
+    }
+    return $result
+}
+
+# Pass or fail of one struck run; errors name the state and charge
+proc node_judge {context controls net name charge} {
+    upvar #0 ::sessions($net) session
+    set state [bench::state $context $name]
+    if {[catch {bench::strike $context session $controls $state $charge} result]} {
+        error "state $name, [format %.4g $charge] fC: $result"
+    }
+    return [dict get [bench::outcome $context $controls $state $result] recovered]
+}
+
+proc main {arguments} {
+    set options [bench::options nodes.tcl $arguments]
+    set context [bench::setup $options]
+    set cell [dict get $context cell]
+    set started [clock milliseconds]
+
+    # Nets to strike
+    set nets [bench::struck_nets $context]
+    if {[llength [dict get $options nodes]]} {
+        set nets [lmap node [dict get $options nodes] {cellnet::find [dict get $context netlist] $node}]
+    }
+    puts "$cell at [dict get $options corner]: striking [llength $nets] nets, [llength [dict get $context states]] hold states"
+    puts "not struck (supplies and inputs driven by ideal sources): [join [bench::skipped_nets $context]]"
+
+    set controls [bench::controls $context]
+
+    # One session a net, at most jobs at once
+    set ::finished 0
+    set ::total [llength $nets]
+    set tasks [lmap net $nets {list node_task $context $controls $net}]
+    set results [pool::run $tasks [dict get $options jobs]]
+
+    # Table of every node and state
+    set table [file join [dict get $context dir] nodes.csv]
+    set handle [open $table w]
+    puts $handle "node,state,pass_fc,fail_fc,how"
+    set charges {}
+    set least {}
+    foreach net $nets result $results {
+        dict for {state bracket} [dict get $result brackets] {
+            lassign $bracket pass fail how
+            puts $handle [format "%s,%s,%.4g,%s,%s" $net $state $pass \
+                [expr {$fail eq "Inf" ? "above_qmax" : [format %.4g $fail]}] $how]
+        }
+        set charge [dict get $result qcrit]
+        if {$charge eq ""} {
+            set charge Inf
+        }
+        lappend charges $charge
+        if {$least eq "" || $charge < [lindex $least 0]} {
+            set least [list $charge $net [dict get $result state]]
+        }
+    }
+    close $handle
+
+    # Figures
+    set sorted [lsort -real $charges]
+    set median [lindex $sorted [expr {([llength $sorted] - 1) / 2}]]
+    set above [llength [lsearch -all -exact $charges Inf]]
+    puts "per-node table in $table"
+    if {[lindex $least 0] eq "Inf"} {
+        puts "every node survives Qmax = $search::upper_fc fC in every state"
+        puts "least_fc = $search::upper_fc"
+    } else {
+        lassign $least charge net state
+        puts "least critical charge at $net in state $state"
+        puts [format "least_fc = %.4g" $charge]
+    }
+    if {$median eq "Inf"} {
+        puts "median node survives Qmax"
+        puts "median_fc = $search::upper_fc"
+    } else {
+        puts [format "median_fc = %.4g" $median]
+    }
+    puts "struck_nodes = [llength $nets]"
+    puts "above_qmax_nodes = $above"
+    puts "struck_runs = $bench::runs"
+    puts [format "bench_seconds = %.1f" [expr {([clock milliseconds] - $started) / 1000.0}]]
+}
+
+# Run only as a script, so that tests can source the procedures
+if {[file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {main $argv} message]} {
+        puts stderr "error: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,123 @@
+# Double-node strikes on the declared pairs of one cell
+
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
+
+# Pair charge of a corner from the committed file that make compare writes
+proc pair_charge {path corner} {
+    if {![file readable $path]} {
+        error "no pair charge file $path"
+    }
+    set handle [open $path r]
+    set lines [split [read $handle] \n]
+    close $handle
+    foreach line $lines {
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[llength $line] != 4 || ![string is double -strict [lindex $line 3]]} {
+            error "$path: cannot read line '$line'"
+        }
+        if {[lindex $line 0] eq $corner} {
+            return [lindex $line 3]
+        }
+    }
+    error "$path holds no pair charge for corner '$corner'"
+}
+
+# Strike one pair in every state; a figure holds only if it holds in
+# every state
+proc pair_task {context controls pair charge} {
+    set cell [dict get $context cell]
+    set targets [lmap node $pair {cellnet::find [dict get $context netlist] $node}]
+    set folder [file join [dict get $context dir] runs [join $targets _]]
+    set session [bench::open_struck $context $targets $folder]
+    set result [dict create pair $pair recovered 1 correct 1 tolerated 1 states {}]
+    try {
+        foreach state [dict get $context states] {
+            set name [dict get $state name]
+            if {[catch {bench::strike $context session $controls $state $charge} run]} {
+                error "$cell: pair [join $pair ,], state $name: $run"
+            }
+            set outcome [bench::outcome $context $controls $state $run]
+            dict set result states $name $outcome
+            foreach figure {recovered correct tolerated} {
+                if {![dict get $outcome $figure]} {
+                    dict set result $figure 0
+                }
+            }
+        }
+    } finally {
+        spice::stop [dict get $session channel]
+    }
+    puts [format "pair <%s>: %s, %s, %s" [join $pair ", "] \
+        [expr {[dict get $result recovered] ? "recovered" : "not recovered"}] \
+        [expr {[dict get $result correct] ? "output correct" : "output wrong"}] \
+        [expr {[dict get $result tolerated] ? "tolerated" : "not tolerated"}]]
+    return $result
+}
+
+proc main {arguments} {
+    global inject_dir
+    set options [bench::options pairs.tcl $arguments]
+    set context [bench::setup $options]
+    set cell [dict get $context cell]
+    set started [clock milliseconds]
+
+    set pairs [dict get $context spec pairs]
+    if {![llength $pairs]} {
+        error "$cell: the spec file declares no pair"
+    }
+    set charge [dict get $options charge]
+    if {$charge eq ""} {
+        set charge [pair_charge [file join $inject_dir qpair.txt] [dict get $options corner]]
+    }
+    if {![string is double -strict $charge] || $charge <= 0} {
+        error "$cell: pair charge '$charge' is not a charge in fC"
+    }
+    puts "$cell at [dict get $options corner]: [llength $pairs] declared pairs at $charge fC a node, [llength [dict get $context states]] hold states"
+
+    set controls [bench::controls $context]
+    set tasks [lmap pair $pairs {list pair_task $context $controls $pair $charge}]
+    set results [pool::run $tasks [dict get $options jobs]]
+
+    # Table of every pair and state
+    set table [file join [dict get $context dir] pairs.csv]
+    set handle [open $table w]
+    puts $handle "pair,state,recovered,output_correct,tolerated"
+    foreach result $results {
+        dict for {state outcome} [dict get $result states] {
+            puts $handle [format "%s,%s,%d,%d,%d" [join [dict get $result pair] " "] $state \
+                [dict get $outcome recovered] [dict get $outcome correct] [dict get $outcome tolerated]]
+        }
+    }
+    close $handle
+    puts "per-pair table in $table"
+
+    # Figures and misses
+    set total [llength $results]
+    puts [format "qpair_fc = %.4g" $charge]
+    puts "pairs = $total"
+    foreach {figure label} {recovered "not recovered" correct "output wrong at hold end" tolerated "not tolerated"} {
+        set misses {}
+        foreach result $results {
+            if {![dict get $result $figure]} {
+                lappend misses "<[join [dict get $result pair] ,]>"
+            }
+        }
+        set name [expr {$figure eq "correct" ? "output_correct" : $figure}]
+        puts [format "%s_pct = %.1f" $name [expr {100.0 * ($total - [llength $misses]) / $total}]]
+        if {[llength $misses]} {
+            puts "$label: [join $misses]"
+        }
+    }
+    puts "struck_runs = $bench::runs"
+    puts [format "bench_seconds = %.1f" [expr {([clock milliseconds] - $started) / 1000.0}]]
+}
+
+# Run only as a script, so that tests can source the procedures
+if {[file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {main $argv} message]} {
+        puts stderr "error: $message"
+        exit 1
+    }
+}
