@@ -137,7 +137,11 @@ proc compare::rst_table {cell tables source} {
                 continue
             }
             lassign [dict get $least $node] charge state
-            lappend line [expr {$charge eq "Inf" ? "above Qmax" : [format %.1f $charge]}] $state
+            if {$charge eq "Inf"} {
+                lappend line "above Qmax" "every state"
+            } else {
+                lappend line [format %.1f $charge] $state
+            }
         }
         lappend body $line
     }
