@@ -76,3 +76,63 @@ under a minute. The layout part of ``signoff run`` for sixteen cells is
 therefore projected at 10 minutes or less on 2 cores, inside the 15 minutes
 that the plan gives to the rest of ``signoff run``. Characterisation,
 injection benches and the block are not built yet and have no measured time.
+
+Upset injection
+---------------
+
+``signoff`` runs a bench command with ``OMP_NUM_THREADS=1``, so the node
+bench uses one ngspice process at a time, and ``signoff`` runs the two
+corners side by side. The times below are the benches' own
+``bench_seconds`` in the ``make compare`` run at commit 1379349, on the
+8-core build machine with nothing else running.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - corner
+     - nets
+     - struck runs
+     - time (s)
+     - per run (ms)
+   * - ``tilco_celem2_1_nodes`` (14 devices)
+     - ``typ_1p20V_25C``
+     - 8
+     - 359
+     - 23.1
+     - 64
+   * - ``tilco_celem2_1_nodes``
+     - ``slow_1p08V_125C``
+     - 8
+     - 353
+     - 23.3
+     - 66
+   * - ``sg13g2_dlhq_1_nodes`` (18 devices, every state bisected)
+     - ``typ_1p20V_25C``
+     - 10
+     - 464
+     - 38.4
+     - 83
+   * - ``sg13g2_dlhq_1_nodes``
+     - ``slow_1p08V_125C``
+     - 10
+     - 448
+     - 37.0
+     - 83
+
+The per-run time includes ngspice start-up, the control runs and the 10 ms
+runs, which take well under a second a state. Both cells cost about 4.6 ms
+a device a run and about 45 runs a net.
+
+The LDUT latch is projected at about 46 devices and 25 nets. At 4.6 ms a
+device, a run takes about 0.21 s, and 25 nets at 45 runs cost about
+240 s a corner. With the corners side by side on 2 cores, the LDUT node
+bench is projected at about 4 minutes, and its pair bench (10 pairs in 4
+states, 40 runs) at under 10 s. That fits the 13-minute line of the node,
+pair and toggle benches on its own. The clock gate, at about twice the
+LDUT latch with its extra states, adds about 8 minutes, and the DICE latch
+and the clock multiplexer about a minute each, so all node benches
+together are projected at about 14 minutes before the toggle bench. That
+does not fit the 13-minute line, and ``signoff/pending`` holds it as
+``ci:injection_budget`` until the benches of the LDUT latch and the clock
+gate are measured.

@@ -3,7 +3,8 @@ Design review
 
 The plan of the library was read three times before any cell was drawn: in
 ordinary operation, at limits and mode changes, and against the CI budget.
-A second reading added four cases (S1 to S4). Each finding below has its
+A second reading added four cases (S1 to S4), and a reading of the changed
+plan added R14 to R18. Each finding below has its
 fix and the test or run that covers it. "Pending" means that the test
 belongs to a part that is not built yet and that ``signoff/pending`` holds
 its row.
@@ -55,21 +56,31 @@ its row.
        the same value, so a node reads above Qmax.
      - high
      - Latches are struck in four hold states and the least charge is kept.
-     - pending: node benches of both latches
+     - ``tests/inject.test``: the reported state is the one that failed
+       lowest, with the lower state first and second, on the same rung in
+       both orders, and when a state fails below a rung it survived; the
+       kit latch's node bench in ``make compare`` (``doc/hardening.rst``);
+       pending: node benches of both Tilco latches
    * - R6
      - Qpair taken as the largest critical charge of the kit latch has no
        value, because some of its nodes never flip it.
      - high
      - Qpair comes from ``qint`` and ``qint_b`` of ``sg13g2_dlhq_1`` only,
        times a stated margin.
-     - pending: Qpair test and the ``make compare`` run
+     - ``tests/inject.test``: the largest finite charge of ``qint`` and
+       ``qint_b`` is picked in both orders, a node above Qmax is passed
+       over, and a table without a storage node fails; the ``make compare``
+       run named in ``doc/hardening.rst``, with its linear sweep
    * - R7
      - A state that fails with no strike gives a small number as a critical
        charge.
      - medium
      - An unstruck control run for every state and corner; the bisection
        starts only when Q = 0 passes and Qmax fails.
-     - pending: control-run test with an open-feedback latch
+     - ``tests/inject.test``: a latch whose feedback inverter reads ``VSS``
+       fails the control run and the bench exits non-zero; the search
+       refuses a node that fails at 1 fC and reports one that survives
+       1 pC as above Qmax
    * - R8
      - ``blocks/siso4`` leaves some row cells unused, so ``routed`` fails.
      - high
@@ -88,7 +99,8 @@ its row.
      - high
      - Bisection inside one process a node; benches split into
        ``CELL_nodes``, ``ldut_pairs`` and ``toggle``.
-     - pending: bench times in ``doc/ci_budget.rst``
+     - bench times of ``tilco_celem2_1_nodes`` in ``doc/ci_budget.rst``;
+       pending: ``ldut_pairs`` and the feedback-cut fault
    * - R11
      - The stage budgets left out installs, tests, the ring deck and the kit
        comparison.
@@ -134,7 +146,9 @@ its row.
      - high
      - One unstruck run of at least 10 ms for each hold state and corner,
        with the same 10 % limit.
-     - pending: long hold run of the node benches
+     - ``tests/inject.test``: a latch whose storage node is held only by its
+       own charge passes the short control run and fails the 10 ms run at
+       both corners
    * - S4
      - The ring deck checks storage nodes only, so a clock multiplexer without
        the rings that injection asks for passes.
@@ -144,3 +158,45 @@ its row.
        fails when a node of ``sensitive.yaml`` is not a ringed node.
      - ``tests/spec.test`` (a ring may guard a sensitive node, and a ring that
        guards neither kind fails); pending: the deck
+   * - R14
+     - Node benches with a write phase in every struck run and a 14-step
+       bisection of every state cost about 59 minutes on 2 cores against a
+       13-minute line.
+     - high
+     - Struck runs start from the hold operating point and end 4 ns after
+       the strike; states are screened and only the lowest is bisected, on a
+       logarithmic scale from 1 fC to 1 pC in 10 steps.
+     - ``tests/inject.test``: the bisection against a linear sweep at ``yb``
+       of ``tilco_celem2_1``, and the search's step limit; bench times in
+       ``doc/ci_budget.rst``
+   * - R15
+     - In the clock gate, one strike on the inverter that makes its latch's
+       gate clock opens all four input gates with CLK high, and the toggle
+       bench would not strike it.
+     - high
+     - Each half of the clock gate's latch clock comes from CLK by its own
+       path, and the toggle strike set is every net above Qpair, clock nodes
+       included, with the others printed as misses.
+     - pending: ``tilco_icg_1`` node bench in the CLK-high states and the
+       ``toggle`` bench
+   * - R16
+     - ngspice caps the time step at the print step by default, so a 10 ms
+       hold run would take hours.
+     - medium
+     - Every 10 ms run lifts the step limit (``set nostepsizelimit``) and
+       prints its number of time points.
+     - ``tests/inject.test``: the long-hold cases at both corners; about 100
+       time points a run in the bench logs
+   * - R17
+     - The NWell edge at 2.43 um was thought to leave no room for a ringed
+       PMOS of 1.12 um.
+     - none
+     - No change; the template's 0.44 um contact zones leave the room.
+     - ``drc`` of ``tilco_celem2_1`` in ``signoff run``
+   * - R18
+     - pSD generated cell by cell could leave gaps under pSD.b between
+       abutted cells.
+     - none
+     - No change; the template's side rule keeps P+ Activ 0.18 um or at
+       least 0.49 um from the side.
+     - ``abutment`` in ``signoff run``

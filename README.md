@@ -13,7 +13,7 @@ devices. The row template, its rule arithmetic and its ring rules are in
 | cell | function | ports | storage nodes | rings | width | state |
 |---|---|---|---|---|---|---|
 | `tilco_inv_2` | inverter, drive 2 | A Y | none | none | 4 sites, 1.92 um | layout, LVS, LEF |
-| `tilco_celem2_1` | static two-input C-element | A B Y | Y, Yb | ptap1 and ntap1 around all 14 devices | 11 sites, 5.28 um | layout, LVS, LEF |
+| `tilco_celem2_1` | static two-input C-element | A B Y | Y, Yb | ptap1 and ntap1 around all 14 devices | 11 sites, 5.28 um | layout, LVS, LEF, node bench |
 
 All cells use `VDD` and `VSS` on Metal1 rails centred on the bottom and top
 edges. Pins are on Metal1 and each holds a full Via1 landing on a crossing of
@@ -55,14 +55,15 @@ and never copies or wraps its checks.
 | `make extract` | `build/extracted/CELL.spice` (`signoff extract`) |
 | `make views` | copies the built LEF and CDL over `views/`, after a change to a cell |
 | `make signoff` | `signoff run signoff/tilco.toml` |
+| `make compare` | the node benches of `sg13g2_dlhq_1` and `tilco_celem2_1` through `signoff sim` at both corners, `inject/qpair.txt` and `doc/generated/` (about 2 minutes, not part of CI) |
 
 A missing or garbled schematic, layout script or spec file stops the build
 with an error that names the file, and nothing under `views/` changes. The
 environment of the build machine may set `PDK` to another kit, so every
 tool call sets `PDK=ihp-sg13g2` itself.
 
-`make test` prints each stage's wall time and ends with a line
-`N passed, N failed`. `.ci/run` installs what it uses, works with an empty
+`make test` prints each stage's wall time, then `signoff/pending` whole,
+and ends with a line `N passed, N failed`. `.ci/run` installs what it uses, works with an empty
 HOME and calls `make test`.
 
 ## Sign-off
@@ -78,11 +79,23 @@ For the two cells, `drc`, `abutment`, `lvs`, `pex`, `lef`, `original` and
 cannot show that the ring devices are drawn; the ring deck's `ring.match`
 will stand in for that, and a row whose reason starts with 'tool:' says so.
 
+## Upset injection
+
+`inject/` measures the critical charge of every net of a cell on its
+extracted netlist, and strikes its declared pairs at the pair charge Qpair.
+`signoff run` runs `tilco_celem2_1_nodes` at both corners, and its row
+`celem2_least_qcrit` holds the C-element to the least critical charge of
+the kit's `sg13g2_dlhq_1` at `qint` (17.2 fC). The C-element's least is
+39.8 fC at `typ_1p20V_25C` and 27.4 fC at `slow_1p08V_125C`. The method,
+the tables of both cells and Qpair are in
+[doc/hardening.rst](doc/hardening.rst).
+
 ## Documents
 
 | file | contents |
 |---|---|
 | [doc/template.rst](doc/template.rst) | row, tracks, wells, ties, rings, and the vertical budget of a ringed cell |
+| [doc/hardening.rst](doc/hardening.rst) | upset injection: strike, hold states, search, pair strikes, critical charge tables and Qpair |
 | [doc/design_review.rst](doc/design_review.rst) | findings of the design review and the tests that cover them |
 | [doc/ci_budget.rst](doc/ci_budget.rst) | measured stage and check times, and the projection for sixteen cells |
 | [cells/tilco_celem2_1/notes.rst](cells/tilco_celem2_1/notes.rst) | C-element topology, sizes and layout |
