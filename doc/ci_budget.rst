@@ -3,7 +3,7 @@ CI budget
 
 CI must end within 60 minutes on a machine that may have only 2 cores. The
 times below were measured on ``tilco_inv_2`` and ``tilco_celem2_1`` by
-``bash .ci/run`` in a clean clone of commit 3968952 with an empty HOME, once
+``bash .ci/run`` in a clean clone of commit 4d8d8bb with an empty HOME, once
 on all 8 cores of the build machine (``nproc`` = 8) and once held to 2 cores
 with ``taskset -c 0,1``. They are a benchmark, not a timed test.
 
@@ -21,21 +21,22 @@ Stages
      - 0
      - 0
      - 3 min with the tcltest suites
-   * - tcltest suites (37 cases, five of them Magic and xschem builds)
-     - 2.2
-     - 2.3
+   * - tcltest suites (79 cases: five Magic and xschem builds, 38 of upset
+       injection, one of which extracts the C-element)
+     - 21.0
+     - 26.1
      - 3 min with the installs
    * - schematics, layouts, LEF (``make all``)
-     - 1.1
-     - 1.0
+     - 0.5
+     - 0.4
      - 4 min with extraction and the ring deck
-   * - ``signoff run``
-     - 7.7
-     - 14.8
-     - 15 min for the checks other than benches
+   * - ``signoff run``, with ``tilco_celem2_1_nodes`` at both corners
+     - 30.3
+     - 55.2
+     - 13 min for the benches and 15 min for the other checks
    * - whole ``.ci/run``
-     - 11
-     - 18
+     - 52
+     - 81
      - 60 min
 
 Check groups of ``signoff run``
@@ -47,12 +48,15 @@ Check groups of ``signoff run``
    * - check
      - 8 cores (s)
      - 2 cores (s)
+   * - spec (``tilco_celem2_1_nodes``, both corners side by side)
+     - 30
+     - 55
    * - drc (kit KLayout deck, each cell)
-     - 6
-     - 14
-   * - abutment (every pair in every flip)
      - 7
-     - 13
+     - 17
+   * - abutment (every pair in every flip)
+     - 6
+     - 23
    * - lvs, pex
      - 1 each
      - 1 each
@@ -66,7 +70,8 @@ its slowest group.
 Projection for sixteen cells
 ----------------------------
 
-On 2 cores ``drc`` took 7 s a cell, so sixteen cells need about 2 minutes. The
+In the run of commit 3968952, with no bench beside them, ``drc`` took 7 s a
+cell on 2 cores, so sixteen cells need about 2 minutes. The
 abutment check places every pair of row cells in every flip, at most 500
 junctions. Two cells give 4 ordered pairs and sixteen give 256, so the
 junction count grows by up to 64 times and is then cut to 500. Scaling the
@@ -74,8 +79,10 @@ junction count grows by up to 64 times and is then cut to 500. Scaling the
 7 minutes on 2 cores. LVS and extraction grow with the cell count and stay
 under a minute. The layout part of ``signoff run`` for sixteen cells is
 therefore projected at 10 minutes or less on 2 cores, inside the 15 minutes
-that the plan gives to the rest of ``signoff run``. Characterisation,
-injection benches and the block are not built yet and have no measured time.
+that the plan gives to the rest of ``signoff run``. On 2 cores the checks
+slow down while a bench runs beside them (``drc`` 17 s and ``abutment``
+23 s in the run above). Characterisation and the block are not built yet and
+have no measured time.
 
 Upset injection
 ---------------
