@@ -187,8 +187,9 @@ The node bench prints these figures.
      - least critical charge over every net and state, with the net and
        state printed above it
    * - ``median_fc``
-     - median over the nets of each net's critical charge (1000 for a net
-       above Qmax)
+     - median over the nets of each net's critical charge, the lower of the
+       two middle values for an even count (1000 when it is a net above
+       Qmax)
    * - ``struck_nodes``, ``above_qmax_nodes``
      - nets struck, and nets that survive 1 pC in every state
    * - ``struck_runs``, ``bench_seconds``

@@ -35,6 +35,27 @@ proc node_judge {context controls net name charge} {
     return [dict get [bench::outcome $context $controls $state $result] recovered]
 }
 
+# Least critical charge with its net and state, the lower median over the
+# nets, and the count above Qmax; a net above Qmax counts as Inf
+proc node_summary {nets results} {
+    set charges {}
+    set least {}
+    foreach net $nets result $results {
+        set charge [dict get $result qcrit]
+        if {$charge eq ""} {
+            set charge Inf
+        }
+        lappend charges $charge
+        if {$least eq "" || $charge < [lindex $least 0]} {
+            set least [list $charge $net [dict get $result state]]
+        }
+    }
+    set sorted [lsort -real $charges]
+    return [dict create least $least \
+        median [lindex $sorted [expr {([llength $sorted] - 1) / 2}]] \
+        above [llength [lsearch -all -exact $charges Inf]]]
+}
+
 proc main {arguments} {
     set options [bench::options nodes.tcl $arguments]
     set context [bench::setup $options]
@@ -61,29 +82,20 @@ proc main {arguments} {
     set table [file join [dict get $context dir] nodes.csv]
     set handle [open $table w]
     puts $handle "node,state,pass_fc,fail_fc,how"
-    set charges {}
-    set least {}
     foreach net $nets result $results {
         dict for {state bracket} [dict get $result brackets] {
             lassign $bracket pass fail how
             puts $handle [format "%s,%s,%.4g,%s,%s" $net $state $pass \
                 [expr {$fail eq "Inf" ? "above_qmax" : [format %.4g $fail]}] $how]
         }
-        set charge [dict get $result qcrit]
-        if {$charge eq ""} {
-            set charge Inf
-        }
-        lappend charges $charge
-        if {$least eq "" || $charge < [lindex $least 0]} {
-            set least [list $charge $net [dict get $result state]]
-        }
     }
     close $handle
 
     # Figures
-    set sorted [lsort -real $charges]
-    set median [lindex $sorted [expr {([llength $sorted] - 1) / 2}]]
-    set above [llength [lsearch -all -exact $charges Inf]]
+    set summary [node_summary $nets $results]
+    set least [dict get $summary least]
+    set median [dict get $summary median]
+    set above [dict get $summary above]
     puts "per-node table in $table"
     if {[lindex $least 0] eq "Inf"} {
         puts "every node survives Qmax = $search::upper_fc fC in every state"

@@ -146,6 +146,22 @@ test inject-linear-first-fails "a sweep that fails at its first charge is refuse
     search::linear [list threshold_judge {A 39.0}] A 40.0 45.0 0.5
 } -returnCodes error -match glob -result "state A: the sweep fails at its first charge*"
 
+# Figures over the nets
+
+proc net_results {charges} {
+    lmap charge $charges {dict create qcrit $charge state "Q0 D0"}
+}
+
+test inject-least-net-order "the least net is found with the least first and last" -body {
+    list [dict get [node_summary {a b c} [net_results {12.5 40.0 {}}]] least] \
+        [dict get [node_summary {a b c} [net_results {{} 40.0 12.5}]] least]
+} -result {{12.5 a {Q0 D0}} {12.5 c {Q0 D0}}}
+
+test inject-median-even "the median of four nets is the lower middle one, and a net above Qmax sorts last" -body {
+    set summary [node_summary {a b c d} [net_results {{} 30.0 10.0 20.0}]]
+    list [dict get $summary median] [dict get $summary above]
+} -result {20.0 1}
+
 # Pass rule
 
 set latch_context [bench::setup [bench::options case_latch [case_options case_latch typ]]]
@@ -239,6 +255,11 @@ test inject-qpair-above-qmax "a storage node above Qmax does not set Qpair" -bod
 test inject-qpair-missing-node "a table without a storage node fails" -body {
     compare::largest [list {qint {Q0 D0} 29.76 29.96}] {qint qint_b}
 } -returnCodes error -result "the per-node table holds no row for qint_b"
+
+test inject-table-least-state "the node table keeps each node's least state, in both orders" -body {
+    set rows {{qint {Q0 D0} 29.76 29.96} {qint {Q1 D0} 17.12 17.23}}
+    list [compare::per_node $rows] [compare::per_node [lreverse $rows]]
+} -result {{qint {17.23 {Q1 D0}}} {qint {17.23 {Q1 D0}}}}
 
 test inject-table-garbled "a garbled per-node table fails" -body {
     set path [file join $::scratch nodes.csv]
