@@ -5,13 +5,16 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 BUILD := build
 CELLS := tilco_inv_2 tilco_celem2_1
+
+# Cells whose layout is not drawn yet: schematic and CDL only
+SCHEMATIC_CELLS := tilco_ldutlatch_1
 CONFIG := signoff/tilco.toml
 
 # Every tool call names the kit itself, because the shell may set another
 export PDK := ihp-sg13g2
 export PDK_ROOT
 
-CDL := $(CELLS:%=$(BUILD)/cdl/%.cdl)
+CDL := $(CELLS:%=$(BUILD)/cdl/%.cdl) $(SCHEMATIC_CELLS:%=$(BUILD)/cdl/%.cdl)
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/tilco_site.lef
 SPICE := $(CELLS:%=$(BUILD)/extracted/%.spice)

@@ -165,7 +165,7 @@ its environment.
      - pair strikes at Qpair from ``inject/qpair.txt``
      - ``pairs.csv`` (every pair and state)
    * - ``make compare``
-     - both benches' node tables of ``sg13g2_dlhq_1`` and ``tilco_celem2_1``
+X
        through ``signoff sim``, and Qpair
      - ``inject/qpair.txt`` and ``doc/generated/``
 

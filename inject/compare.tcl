@@ -213,7 +213,7 @@ proc compare::main {} {
 
     set corners [corners $limits]
     set qpair {}
-    foreach cell [list $kit tilco_celem2_1] {
+    foreach cell [list $kit tilco_celem2_1 tilco_ldutlatch_1] {
         set tables {}
         foreach {corner vdd} $corners {
             set folder [simulate ${cell}_nodes $corner]

@@ -24,6 +24,23 @@ proc pair_charge {path corner} {
     error "$path holds no pair charge for corner '$corner'"
 }
 
+# Figures of one pair over its states: each holds only if it holds in
+# every state
+proc pair_figures {outcomes} {
+    if {![dict size $outcomes]} {
+        error "a pair has no hold state"
+    }
+    set result [dict create recovered 1 correct 1 tolerated 1]
+    dict for {name outcome} $outcomes {
+        foreach figure {recovered correct tolerated} {
+            if {![dict get $outcome $figure]} {
+                dict set result $figure 0
+            }
+        }
+    }
+    return $result
+}
+
 # Strike one pair in every state; a figure holds only if it holds in
 # every state
 proc pair_task {context controls pair charge} {
@@ -31,24 +48,19 @@ proc pair_task {context controls pair charge} {
     set targets [lmap node $pair {cellnet::find [dict get $context netlist] $node}]
     set folder [file join [dict get $context dir] runs [join $targets _]]
     set session [bench::open_struck $context $targets $folder]
-    set result [dict create pair $pair recovered 1 correct 1 tolerated 1 states {}]
+    set outcomes {}
     try {
         foreach state [dict get $context states] {
             set name [dict get $state name]
             if {[catch {bench::strike $context session $controls $state $charge} run]} {
                 error "$cell: pair [join $pair ,], state $name: $run"
             }
-            set outcome [bench::outcome $context $controls $state $run]
-            dict set result states $name $outcome
-            foreach figure {recovered correct tolerated} {
-                if {![dict get $outcome $figure]} {
-                    dict set result $figure 0
-                }
-            }
+            dict set outcomes $name [bench::outcome $context $controls $state $run]
         }
     } finally {
         spice::stop [dict get $session channel]
     }
+    set result [dict merge [dict create pair $pair states $outcomes] [pair_figures $outcomes]]
     puts [format "pair <%s>: %s, %s, %s" [join $pair ", "] \
         [expr {[dict get $result recovered] ? "recovered" : "not recovered"}] \
         [expr {[dict get $result correct] ? "output correct" : "output wrong"}] \

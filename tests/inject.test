@@ -269,6 +269,24 @@ test inject-table-garbled "a garbled per-node table fails" -body {
     compare::read_table $path
 } -returnCodes error -match glob -result "*cannot read line 'qint,Q0 D0,29.76,many,bisected'"
 
+# Figures of a pair over its states
+
+test inject-pair-figures-first "a pair that fails in the first state is not recovered" -body {
+    pair_figures {{Q0 D0} {recovered 0 correct 1 tolerated 1} {Q1 D1} {recovered 1 correct 1 tolerated 1}}
+} -result {recovered 0 correct 1 tolerated 1}
+
+test inject-pair-figures-last "a pair that fails in the last state is not recovered" -body {
+    pair_figures {{Q0 D0} {recovered 1 correct 1 tolerated 1} {Q1 D1} {recovered 0 correct 0 tolerated 1}}
+} -result {recovered 0 correct 0 tolerated 1}
+
+test inject-pair-figures-all "a pair right in every state counts in every figure" -body {
+    pair_figures {{Q0 D0} {recovered 1 correct 1 tolerated 1} {Q1 D1} {recovered 1 correct 1 tolerated 1}}
+} -result {recovered 1 correct 1 tolerated 1}
+
+test inject-pair-figures-none "a pair with no state fails" -body {
+    pair_figures {}
+} -returnCodes error -result "a pair has no hold state"
+
 # Strike charge against an ideal capacitor
 
 test inject-charge-capacitor "a strike of Q moves an ideal 1 pF node by Q/C, up and down" -body {
@@ -323,8 +341,10 @@ foreach corner {typ slow} {
 
 test inject-pairs-latch "no pair of a plain latch recovers at the pair charge" -body {
     lassign [run_script pairs.tcl [case_options case_latch typ -charge 109.5]] code output
-    list $code [regexp {recovered_pct = 0.0} $output] [regexp {not recovered: <X,Xb>} $output]
-} -result {0 1 1}
+    list $code [regexp {recovered_pct = 0.0} $output] [regexp {not recovered: <X,Xb>} $output] \
+        [regexp {output_correct_pct = 0.0} $output] [regexp {tolerated_pct = 0.0} $output] \
+        [regexp {not tolerated: <X,Xb>} $output]
+} -result {0 1 1 1 1 1}
 
 test inject-missing-netlist "a missing netlist fails, naming the cell" -body {
     run_script nodes.tcl [case_options case_latch typ -netlist [file join $::scratch none.spice]]
@@ -337,6 +357,17 @@ test inject-garbled-netlist "a netlist without the cell's subcircuit fails, nami
     close $handle
     lindex [run_script nodes.tcl [case_options case_latch typ -netlist $path]] 1
 } -match glob -result "error: case_latch: *"
+
+test inject-pair-missing-node "a declared pair whose node is not in the netlist fails, naming it" -body {
+    set path [file join $::scratch case_latch.yaml]
+    set handle [open [file join $::cases case_latch.yaml] r]
+    set text [read $handle]
+    close $handle
+    set handle [open $path w]
+    puts -nonewline $handle [string map {"storage: \[X, Xb\]" "storage: \[X, Xb, Xc\]" "- \[X, Xb\]" "- \[X, Xc\]"} $text]
+    close $handle
+    run_script pairs.tcl [case_options case_latch typ -spec $path -charge 109.5]
+} -result {1 {error: case_latch: no net Xc in the netlist}}
 
 test inject-unknown-node "an unknown node fails, naming the cell and the node" -body {
     run_script nodes.tcl [case_options case_latch typ -nodes Xz]
