@@ -127,19 +127,27 @@ corners side by side. The times below are the benches' own
      - 37.0
      - 83
 
+The LDUT latch's node bench, on its schematic (46 devices, 27 nets), took
+207.3 s at ``typ_1p20V_25C`` and 184.5 s at ``slow_1p08V_125C`` for 986
+struck runs each (about 200 ms a run) in the ``make compare`` run at commit
+95936e2. Its pair bench took 12 s a corner inside ``signoff run`` (40
+runs, most of the time in the control runs), and the feedback-cut fault,
+which runs the pair bench alone, took 14 s to 17 s.
+
 The per-run time includes ngspice start-up, the control runs and the 10 ms
 runs, which take well under a second a state. Both cells cost about 4.6 ms
 a device a run and about 45 runs a net.
 
-The LDUT latch is projected at about 46 devices and 25 nets. At 4.6 ms a
-device, a run takes about 0.21 s, and 25 nets at 45 runs cost about
-240 s a corner. With the corners side by side on 2 cores, the LDUT node
-bench is projected at about 4 minutes, and its pair bench (10 pairs in 4
-states, 40 runs) at under 10 s. That fits the 13-minute line of the node,
-pair and toggle benches on its own. The clock gate, at about twice the
-LDUT latch with its extra states, adds about 8 minutes, and the DICE latch
-and the clock multiplexer about a minute each, so all node benches
-together are projected at about 14 minutes before the toggle bench. That
-does not fit the 13-minute line, and ``signoff/pending`` holds it as
-``ci:injection_budget`` until the benches of the LDUT latch and the clock
-gate are measured.
+Before the LDUT latch existed it was projected at about 46 devices and 25
+nets: at 4.6 ms a device a run takes about 0.21 s, and 25 nets at 45 runs
+cost about 240 s a corner. The measured schematic bench came in under that
+(36 runs a net, because most nets survive every rung of the ladder and need
+no bisection). With the corners side by side on 2 cores, the LDUT node
+bench takes about 3.5 minutes, and extraction will add wiring capacitance
+but no devices. That fits the 13-minute line of the node, pair and toggle
+benches on its own. The clock gate, at about twice the LDUT latch with its
+extra states, adds about 7 minutes, and the DICE latch and the clock
+multiplexer about a minute each, so all node benches together are projected
+at about 13 minutes before the toggle bench. That leaves no room for the
+toggle bench under the 13-minute line, and ``signoff/pending`` holds it as
+``ci:injection_budget`` until the clock gate's bench is measured.

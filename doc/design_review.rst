@@ -4,7 +4,8 @@ Design review
 The plan of the library was read three times before any cell was drawn: in
 ordinary operation, at limits and mode changes, and against the CI budget.
 A second reading added four cases (S1 to S4), and a reading of the changed
-plan added R14 to R18. Each finding below has its
+plan added R14 to R18. The LDUT latch study (``doc/cells/ldutlatch.rst``)
+added L1 to L5. Each finding below has its
 fix and the test or run that covers it. "Pending" means that the test
 belongs to a part that is not built yet and that ``signoff/pending`` holds
 its row.
@@ -200,3 +201,37 @@ its row.
      - No change; the template's side rule keeps P+ Activ 0.18 um or at
        least 0.49 um from the side.
      - ``abutment`` in ``signoff run``
+   * - L1
+     - With S3 written from D and floating in hold (reading A), the clock
+       edge pushes S3 past the supply and a 10 ms hold loses it, so the
+       latch is not static.
+     - high
+     - TG4 holds S3 from S4 while GATE is low.
+     - ``tests/ldut.test``: reading A stops at its control runs
+   * - L2
+     - A pair inside the self-recovery module flips the whole module and
+       nothing writes it back (reading B: 5 of 10 pairs recover).
+     - high
+     - Q is a third input of every module C-element.
+     - ``tests/ldut.test``: reading B at 50 %, the repair at 100 %;
+       ``ldut_pairs_recovered`` on the schematic at both corners
+   * - L3
+     - With S3 fed from Q in hold, a pair that flips S3 with S2 or S5 flips
+       Q, which then holds S3 wrong (80 %).
+     - high
+     - TG4 feeds S3 from S4.
+     - ``tests/ldut.test``: the repair fed from Q
+   * - L4
+     - One clock inverter lets one strike on its output open every write
+       gate and rewrite the cell (85.8 fC at ``typ_1p20V_25C``).
+     - high
+     - Two clock inverters, each driving half of the gates.
+     - ``ldut_least_qcrit`` on the schematic (both clock nodes above 1 pC)
+   * - L5
+     - The narrow module inverters that let the write gates win slow the
+       write: a rising D needs 0.7 to 1.0 ns before GATE falls at
+       ``slow_1p08V_125C``.
+     - medium
+     - None yet; the sizes stay open until the characteriser measures the
+       setup time.
+     - pending: ``ldut:setup``

@@ -165,8 +165,8 @@ its environment.
      - pair strikes at Qpair from ``inject/qpair.txt``
      - ``pairs.csv`` (every pair and state)
    * - ``make compare``
-X
-       through ``signoff sim``, and Qpair
+     - the node tables of ``sg13g2_dlhq_1``, ``tilco_celem2_1`` and
+       ``tilco_ldutlatch_1`` through ``signoff sim``, and Qpair
      - ``inject/qpair.txt`` and ``doc/generated/``
 
 To debug one cell outside ``signoff``, run the script directly with
@@ -202,7 +202,7 @@ Results
 -------
 
 The tables below are the least critical charge of every net over its hold
-states, from the ``make compare`` run at commit 1379349, which ran both node
+states, from the ``make compare`` run at commit 95936e2, which ran both node
 benches through ``signoff sim`` at both corners.
 
 ``tilco_celem2_1`` is weakest at ``yb`` and at the stack nodes ``n2`` and
@@ -223,7 +223,7 @@ critical charge to at least 17.2 fC at both corners: the kit latch's least
 critical charge at ``qint`` at ``typ_1p20V_25C``, the larger of its two
 corners. The C-element meets it with 39.8 fC and 27.4 fC.
 
-.. list-table:: Pair charge, from ``inject/qpair.txt`` (``make compare`` at commit 1379349)
+.. list-table:: Pair charge, from ``inject/qpair.txt`` (``make compare`` at commit 95936e2)
    :header-rows: 1
 
    * - corner

@@ -1,0 +1,322 @@
+tilco_ldutlatch_1
+=================
+
+``tilco_ldutlatch_1`` is the library's double-node-upset-tolerant latch. It
+follows the parts and node names of Section 3.1 of *Novel Design of
+Low-power Double Node Upset Tolerant Latch Cell*: four transmission gates, a
+self-recovery module of three C-elements, a standard C-element and a
+clock-controlled C-element, with storage nodes S1 to S5. Q follows D while
+GATE is high and holds while GATE is low, as the kit's ``sg13g2_dlhq_1``.
+The paper's schematic (Fig. 7) is missing from the copy the library starts
+from, so the netlist below is the library's own reconstruction, chosen by
+the pair strikes of ``doc/hardening.rst`` on the schematic.
+
+So far only the schematic exists. It recovers from every one of the ten
+declared pairs in every hold state at both corners, and no single strike
+upsets it below 247 fC, with 46 transistors against the 40 of the paper's
+Table 1.
+
+Circuit
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - inputs
+     - output
+     - transistors
+   * - two clock inverters
+     - GATE
+     - ``ckb1``, ``ckb2``
+     - 4
+   * - write gates TG1, TG2 (on while GATE is high, PMOS on ``ckb1``)
+     - D
+     - S1, S2
+     - 4
+   * - write gate TG3 (on while GATE is high, PMOS on ``ckb2``)
+     - D
+     - S3
+     - 2
+   * - hold gate TG4 (on while GATE is low, NMOS on ``ckb2``)
+     - S4
+     - S3
+     - 2
+   * - self-recovery module: three inverting 3-input C-elements, each
+       followed by a narrow inverter
+     - (S2, S4, Q), (S1, S4, Q), (S1, S2, Q)
+     - ``S1b`` and S1, ``S2b`` and S2, ``S4b`` and S4
+     - 24
+   * - standard C-element, inverting
+     - S2, S3
+     - S5
+     - 4
+   * - clock-controlled C-element: an inverter of S5 while GATE is high, a
+       C-element of S5 and ``S4b`` while GATE is low
+     - S5, ``S4b``, GATE, ``ckb2``
+     - Q
+     - 6
+
+While GATE is high, TG1 to TG3 write D into S1, S2 and S3. S5 falls to the
+inverse of D, and the clock-controlled C-element, whose ``S4b`` branches are
+bypassed by its GATE and ``ckb2`` transistors, drives Q to D. The module's
+C-elements then see S1, S2 and Q agree and set ``S1b``, ``S2b`` and ``S4b``
+to the inverse of D. When GATE falls, the write gates open and TG4 holds S3
+from S4. Every storage node is then driven by a static gate, and Q is
+driven by a C-element of two nodes that come from different parts of the
+cell.
+
+A pair inside the module flips two of its inverter outputs, but each
+C-element still sees Q right, so no C-element input is wrong on all three
+inputs, no C-element output changes, and the inverters drive the struck
+nodes back. A pair that flips S5 leaves ``S4b`` right, so Q holds; S2 and
+S3 are then restored by the module and TG4, and S5 follows.
+
+.. list-table:: Sizes (every length 0.13 um)
+   :header-rows: 1
+
+   * - devices
+     - NMOS width (um)
+     - PMOS width (um)
+   * - clock inverters
+     - 0.42
+     - 0.64
+   * - TG1 to TG3
+     - 0.64
+     - 0.84
+   * - TG4
+     - 0.42
+     - 0.64
+   * - module C-elements and the standard C-element
+     - 0.42
+     - 0.64
+   * - module inverters (S1, S2, S4)
+     - 0.15
+     - 0.22
+   * - clock-controlled C-element
+     - 0.64
+     - 0.84
+
+The module's inverters are the narrowest devices of the kit so that TG1 and
+TG2 win against them on a write. A module inverter at 0.42 and 0.64 um
+on S4, which no write gate drives, was tried (``ldut_repair_wide_s4``). It
+recovers every pair as well, but the write check below got slower, so S4
+keeps the narrow size.
+
+The schematic is ``cells/tilco_ldutlatch_1/tilco_ldutlatch_1.sch``. The
+reading ``tests/cases/ldut/ldut_repair.spice`` holds the same devices, and
+``tests/ldut.test`` compares the two device by device. The spec file names
+S1 to S5 and the module's inner outputs ``S1b``, ``S2b`` and ``S4b`` as
+storage nodes, so every one of them must be right at the end of hold. It
+names one ptap1 ring (``RN``) and one ntap1 ring (``RP``) around all their
+drivers, with the C-element's ring sizes as placeholders until the layout is
+drawn.
+
+What Section 3.1 states
+-----------------------
+
+The text gives the parts above, the names DATA, CK, NCK, Q and S1 to S5,
+and the operation. In transparent mode DATA passes the transmission gates,
+precharges internal nodes and reaches Q through "the final transmission
+gate". In hold mode the module's input is the precharged DATA and its output
+is driven by its own C-elements, and the outputs of the module and the
+standard C-element feed the clock-controlled C-element, which makes Q. Its
+Case 1 says that a pair inside the module (S1, S2, S4) flips every node of
+the module and that Q holds because the clock-controlled C-element sees one
+wrong input. Its Case 2 says that a pair of one module node and one outer
+node (S3, S5) is resolved by the module's self-recovery and the standard
+C-element. The ten declared pairs are those of Fig. 10.
+
+The text leaves open which nodes the transmission gates write, what drives
+S3 in hold, which module node feeds the clock-controlled C-element, the
+wiring of the module (borrowed from the DNURL latch, whose source is not at
+hand), and every size. It claims only that Q is not disturbed; by its own
+Case 1 the module stays flipped. The abstract claims full self-recovery
+through a clock-controlled feedback loop. The library holds the cell to
+recovery: every storage node and Q right when hold ends.
+
+Readings and their pair tables
+------------------------------
+
+Each reading is a flat netlist in ``tests/cases/ldut/``, written by
+``tests/cases/ldut/readings.tcl`` with the sizes above. Every reading was
+run through ``inject/pairs.tcl`` at both corners at the pair charge of
+``inject/qpair.txt`` (109.5 fC and 68.8 fC a node), in the four hold
+states, at commit 95936e2. The module of every reading is three C-elements,
+each followed by an inverter, with S1, S2 and S4 the inverter outputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - reading
+     - what changes
+     - transistors
+     - recovered, typ / slow
+   * - A
+     - TG1 to TG3 write S1, S2 and S4, TG4 writes S3 from D, and S3 floats
+       in hold; one clock inverter; 2-input module C-elements
+     - 38
+     - no table: the control runs fail
+   * - B
+     - as A, with a fifth gate feeding S3 from Q in hold
+     - 40
+     - 50 % / 50 %
+   * - repair fed from Q
+     - as the chosen circuit, with TG4 feeding S3 from Q
+     - 46
+     - 80 % / 80 %
+   * - repair with one clock inverter
+     - as the chosen circuit, with one inverter driving every gate
+     - 44
+     - 100 % / 100 %
+   * - chosen circuit (``ldut_repair``)
+     - Q as third input of the module's C-elements, TG4 feeding S3 from
+       S4, two clock inverters
+     - 46
+     - 100 % / 100 %
+
+Reading A is not a static latch. At ``typ_1p20V_25C`` S3 is pushed to
+1.33 V by the clock edge in the states that store 1, beyond the 10 % limit
+of the short control run, and S3 drifts from 0 to 0.25 V in the 10 ms run
+of state Q0 D0 (0.41 V at ``slow_1p08V_125C``). The bench stops there, by
+design, so reading A has no pair table.
+
+In the table below, R is a pair that recovered in every state, C one whose
+Q alone was right at the end of hold in every state, and a dash one whose Q
+was wrong at the end of hold in some state. A t marks a pair whose Q never
+crossed half the supply in any state (tolerated).
+
+.. list-table:: Pairs at ``typ_1p20V_25C`` / ``slow_1p08V_125C``
+   :header-rows: 1
+
+   * - pair
+     - B
+     - repair fed from Q
+     - one clock inverter
+     - chosen
+   * - <S1, S2>
+     - - t / C t
+     - R t / R t
+     - R t / R t
+     - R t / R t
+   * - <S1, S3>
+     - R / R
+     - R / R
+     - R t / R t
+     - R t / R t
+   * - <S1, S4>
+     - C t / C t
+     - R t / R t
+     - R t / R t
+     - R t / R t
+   * - <S1, S5>
+     - R t / R t
+     - R t / R t
+     - R t / R t
+     - R t / R t
+   * - <S2, S5>
+     - R t / R t
+     - R t / R t
+     - R t / R t
+     - R t / R t
+   * - <S2, S4>
+     - - t / C t
+     - R t / R t
+     - R t / R t
+     - R t / R t
+   * - <S3, S4>
+     - R / R
+     - R / R
+     - R t / R t
+     - R t / R t
+   * - <S3, S5>
+     - - / -
+     - - / -
+     - R t / R t
+     - R t / R t
+   * - <S2, S3>
+     - - / -
+     - - / -
+     - R t / R t
+     - R t / R t
+   * - <S4, S5>
+     - R t / R t
+     - R t / R t
+     - R t / R t
+     - R t / R t
+
+Reading B loses every module pair, as Case 1 predicts: the module flips as
+a whole and nothing writes it back. At the typical corner Q ends more than
+10 % of the supply off in two of them, although it never crosses half the
+supply. Feeding S3 from Q in hold lets a pair that flips S3 with S2
+or S5 flip Q, and Q then holds S3 wrong. Taking Q into the module's
+C-elements cures the module pairs, and feeding S3 from S4 instead of Q
+cures the last two.
+
+One clock inverter recovers every pair, but a single strike on its output
+rewrites the cell. In a run of ``inject/nodes.tcl`` on
+``tests/cases/ldut/ldut_repair_one_clock.spice`` at ``typ_1p20V_25C`` the
+one-inverter circuit fails at 85.8 fC on ``ckb`` (state Q0 D1), below the
+pair charge,
+because a low ``ckb`` opens all three write gates at once. With two
+inverters, a strike on ``ckb1`` opens TG1 and TG2 only, which acts as the
+pair <S1, S2>, and a strike on ``ckb2`` opens TG3 only. Neither clock node
+then fails below 1 pC.
+
+Departures from the text
+------------------------
+
+These are the library's own, each with the pair table before and after it
+above.
+
+1. S3 is written from D in transparent mode and held from S4 by TG4 in hold,
+   instead of floating (reading A) or being fed from Q (reading B).
+2. Each module C-element takes Q as a third input, so that no declared
+   pair gives a module C-element three wrong inputs.
+3. The gate clock is inverted by two inverters, each driving half of the
+   gates, instead of one NCK.
+4. No transmission gate drives Q. The clock-controlled C-element is made an
+   inverter of S5 in transparent mode by its clock transistors, which gives
+   Q without the "final transmission gate" of the text.
+5. S4 is not written by a gate; it follows from the module.
+
+Critical charge of every node
+-----------------------------
+
+``tilco_ldutlatch_1_nodes`` strikes every net of the schematic, clock nodes
+included, at both corners inside ``signoff run``, and its row
+``ldut_least_qcrit`` holds the least critical charge to at least the pair
+charge at the typical corner (109.5 fC). The table below is from the
+``make compare`` run at commit 95936e2, on the schematic.
+
+.. include:: ../generated/tilco_ldutlatch_1_nodes.rst
+
+Only the pull-up stack node of the clock-controlled C-element (``Q_p1``)
+fails below 1 pC. At the schematic level no net carries wiring
+capacitance, so every figure here is a bound from below for the drawn cell.
+
+Write check
+-----------
+
+The narrow module inverters slow the write. A hand-written ngspice deck of
+``tests/cases/ldut/ldut_repair.spice`` at ``slow_1p08V_125C`` (2 fF on Q, 50
+ps ramps) moved D at 1 ns, let GATE fall a set time later, and read Q at
+8 ns. It was run once on the netlist of commit 95936e2 and is not part of
+the tests.
+
+.. list-table::
+   :header-rows: 1
+
+   * - D edge
+     - GATE falling this long after D, Q kept the old value
+     - Q took the new value
+   * - rising
+     - 0.7 ns (Q at 0.65 V, mid-rail)
+     - 1.0 ns
+   * - falling
+     - 0.4 ns
+     - 0.5 ns
+
+The rising setup time at the slow corner is thus between 0.7 and 1.0 ns,
+far longer than a plain latch's. The characteriser will measure it, and
+``signoff/pending`` keeps the sizes open until then (``ldut:setup``).

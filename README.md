@@ -14,13 +14,14 @@ devices. The row template, its rule arithmetic and its ring rules are in
 |---|---|---|---|---|---|---|
 | `tilco_inv_2` | inverter, drive 2 | A Y | none | none | 4 sites, 1.92 um | layout, LVS, LEF |
 | `tilco_celem2_1` | static two-input C-element | A B Y | Y, Yb | ptap1 and ntap1 around all 14 devices | 11 sites, 5.28 um | layout, LVS, LEF, node bench |
+| `tilco_ldutlatch_1` | double-node-upset-tolerant latch, 46 transistors | D GATE Q | S1 to S5, S1b, S2b, S4b | ptap1 and ntap1 around their drivers | not drawn | schematic, node and pair benches on the schematic |
 
 All cells use `VDD` and `VSS` on Metal1 rails centred on the bottom and top
 edges. Pins are on Metal1 and each holds a full Via1 landing on a crossing of
 a Metal1 track (y = 0.42 k) and a Metal2 track (x = 0.24 + 0.48 j). The site
 is `tilco_site`, 0.48 um by 5.04 um, SYMMETRY Y.
 
-The rest of the library (the DICE and LDUT latches, the clock gate, the clock
+The rest of the library (the LDUT latch's layout, the DICE latch, the clock gate, the clock
 multiplexer, drive-4 cells, ties, tap and fill), its Liberty and Verilog
 views, the ring rule deck and the blocks are not built yet. Each is a row of
 [signoff/pending](signoff/pending) with its reason.
@@ -90,11 +91,20 @@ the kit's `sg13g2_dlhq_1` at `qint` (17.2 fC). The C-element's least is
 the tables of both cells and Qpair are in
 [doc/hardening.rst](doc/hardening.rst).
 
+`tilco_ldutlatch_1` exists as a schematic. Its benches run on the schematic
+inside `signoff run` until the layout is drawn: it recovers from all ten
+declared pairs in every hold state at both corners (row
+`ldut_pairs_recovered`, at least 90 %), and no single strike upsets it below
+247 fC (row `ldut_least_qcrit`, at least the pair charge of 109.5 fC). The
+planted fault `tests/faults/ldut_feedback_cut.patch` cuts the feedback input
+of its output C-element and must make the first row fail.
+
 ## Documents
 
 | file | contents |
 |---|---|
 | [doc/template.rst](doc/template.rst) | row, tracks, wells, ties, rings, and the vertical budget of a ringed cell |
+| [doc/cells/ldutlatch.rst](doc/cells/ldutlatch.rst) | the LDUT latch: reconstruction from Section 3.1 of the reference paper, readings and their pair tables, departures, node table, write check |
 | [doc/hardening.rst](doc/hardening.rst) | upset injection: strike, hold states, search, pair strikes, critical charge tables and Qpair |
 | [doc/design_review.rst](doc/design_review.rst) | findings of the design review and the tests that cover them |
 | [doc/ci_budget.rst](doc/ci_budget.rst) | measured stage and check times, and the projection for sixteen cells |
