@@ -39,6 +39,13 @@ Stages
      - 81
      - 60 min
 
+With the LDUT latch's benches on its schematic and the feedback-cut fault,
+a run of ``bash .ci/run`` in a clean clone of commit ba59c8f, held to 2
+cores with ``taskset -c 0,1``, took 282 s in all: 38.8 s for the tcltest
+suites (95 cases), 0.3 s for ``make all`` and 242 s for ``signoff run``, of
+which ``spec`` took 228 s (both corners of three benches side by side with
+``drc`` at 25 s and ``abutment`` at 42 s) and ``faults`` 14 s.
+
 Check groups of ``signoff run``
 -------------------------------
 
