@@ -18,17 +18,21 @@ CDL := $(CELLS:%=$(BUILD)/cdl/%.cdl) $(SCHEMATIC_CELLS:%=$(BUILD)/cdl/%.cdl)
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/tilco_site.lef
 SPICE := $(CELLS:%=$(BUILD)/extracted/%.spice)
+LIBS := $(BUILD)/lib/tilco_typ_1p20V_25C.lib $(BUILD)/lib/tilco_slow_1p08V_125C.lib
+VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
 
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
-.PHONY: all cdl gds lef extract views signoff test tests compare clean
+.PHONY: all cdl gds lef extract lib verilog views signoff test tests compare clean
 
-all: cdl gds lef
+all: cdl gds lef lib verilog
 
 cdl: $(CDL)
 gds: $(GDS)
 lef: $(LEF)
 extract: $(SPICE)
+lib: $(LIBS)
+verilog: $(VERILOG)
 
 # Sources are found by wildcard, so that a missing one reaches the script,
 # which names it
@@ -48,10 +52,21 @@ $(BUILD)/lef/tilco_site.lef: layout/site.tcl layout/template.tcl
 $(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds $(BUILD)/cdl/%.cdl
 	signoff extract $(CONFIG) $*
 
-# Copy the built abstracts and netlists over the committed views
-views: cdl lef
+# Both corners in one run, so that the tables share their sessions
+$(LIBS) &: $(SPICE) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).yaml) char/characterise.tcl inject/spice.tcl
+	tclsh char/characterise.tcl $(CELLS)
+
+$(VERILOG) &: $(BUILD)/lib/tilco_typ_1p20V_25C.lib char/verilog.tcl
+	tclsh char/verilog.tcl $(BUILD)/lib/tilco_typ_1p20V_25C.lib $(BUILD)/verilog $(CELLS)
+
+# Copy the built abstracts, netlists, Liberty and models over the committed
+# views
+views: cdl lef lib verilog
 	cp $(CDL) views/cdl/
 	cp $(LEF) views/lef/
+	mkdir -p views/lib views/verilog
+	cp $(LIBS) views/lib/
+	cp $(VERILOG) views/verilog/
 
 # Kit latch through the node bench, the pair charge and the node tables;
 # not part of CI

@@ -91,6 +91,44 @@ slow down while a bench runs beside them (``drc`` 17 s and ``abutment``
 23 s in the run above). Characterisation and the block are not built yet and
 have no measured time.
 
+Characterisation
+----------------
+
+``char/characterise.tcl`` runs one ngspice process a table (the delay, slew
+and energy tables of one arc share one process, and the leakage states one
+more), at most ``nproc`` at once, one cell after the other. Measured on the
+build machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cells
+     - 8 cores, each corner (s)
+     - 2 cores, both corners (s)
+   * - ``tilco_inv_2`` (2 arcs, 2 leakage states)
+     - 5.0
+     -
+   * - ``tilco_celem2_1`` (4 arcs, 6 leakage states)
+     - 15.5
+     -
+   * - both
+     - 16.2, 16.3
+     - 61 (``taskset -c 0,1``)
+
+The C-element costs about three inverters, because each leakage state is
+held for 1 ms so that its stack nodes settle. On 2 cores a combinational
+cell of one or two arcs takes about 15 s and the C-element about 45 s for
+both corners. Of the sixteen cells, the tie, tap and fill cells have no
+arcs, and the inverter and buffer at drive 4 are about 1 minute together.
+The three latches and the clock gate add setup, hold and pulse-width tables
+of 4 by 4 points, each found in about 4 secant steps, beside their 7 by 7
+delay tables. At about three times the C-element each, they take about
+12 minutes, and the clock multiplexer about 2 minutes. Sixteen cells are
+therefore projected at about 16 minutes on 2 cores, over the 14-minute
+line of the plan. ``signoff/pending`` holds this as
+``ci:characterisation_budget``; the constraint tables that decide it are
+not written yet.
+
 Upset injection
 ---------------
 

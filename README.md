@@ -12,8 +12,8 @@ devices. The row template, its rule arithmetic and its ring rules are in
 
 | cell | function | ports | storage nodes | rings | width | state |
 |---|---|---|---|---|---|---|
-| `tilco_inv_2` | inverter, drive 2 | A Y | none | none | 4 sites, 1.92 um | layout, LVS, LEF |
-| `tilco_celem2_1` | static two-input C-element | A B Y | Y, Yb | ptap1 and ntap1 around all 14 devices | 11 sites, 5.28 um | layout, LVS, LEF, node bench |
+| `tilco_inv_2` | inverter, drive 2 | A Y | none | none | 4 sites, 1.92 um | layout, LVS, LEF, Liberty, Verilog |
+| `tilco_celem2_1` | static two-input C-element | A B Y | Y, Yb | ptap1 and ntap1 around all 14 devices | 11 sites, 5.28 um | layout, LVS, LEF, Liberty, Verilog, node bench |
 | `tilco_ldutlatch_1` | double-node-upset-tolerant latch, 46 transistors | D GATE Q | S1 to S5, S1b, S2b, S4b | ptap1 and ntap1 around their drivers | not drawn | schematic, node and pair benches on the schematic |
 
 All cells use `VDD` and `VSS` on Metal1 rails centred on the bottom and top
@@ -22,8 +22,8 @@ a Metal1 track (y = 0.42 k) and a Metal2 track (x = 0.24 + 0.48 j). The site
 is `tilco_site`, 0.48 um by 5.04 um, SYMMETRY Y.
 
 The rest of the library (the LDUT latch's layout, the DICE latch, the clock gate, the clock
-multiplexer, drive-4 cells, ties, tap and fill), its Liberty and Verilog
-views, the ring rule deck and the blocks are not built yet. Each is a row of
+multiplexer, drive-4 cells, ties, tap and fill), the ring rule deck and the
+blocks are not built yet. Each is a row of
 [signoff/pending](signoff/pending) with its reason.
 
 ## Each cell's sources
@@ -54,7 +54,9 @@ and never copies or wraps its checks.
 | `make gds` | `build/mag/CELL.mag`, `build/gds/CELL.gds` (Magic batch, kit magicrc) |
 | `make lef` | `build/lef/CELL.lef` and `build/lef/tilco_site.lef` |
 | `make extract` | `build/extracted/CELL.spice` (`signoff extract`) |
-| `make views` | copies the built LEF and CDL over `views/`, after a change to a cell |
+| `make lib` | `build/lib/tilco_typ_1p20V_25C.lib` and `build/lib/tilco_slow_1p08V_125C.lib` (`char/characterise.tcl` on the extracted netlists) |
+| `make verilog` | `build/verilog/CELL.v`, models with `specify` delays from the typical Liberty (`char/verilog.tcl`) |
+| `make views` | copies the built LEF, CDL, Liberty and Verilog over `views/`, after a change to a cell |
 | `make signoff` | `signoff run signoff/tilco.toml` |
 | `make compare` | the node benches of `sg13g2_dlhq_1`, `tilco_celem2_1` and `tilco_ldutlatch_1` through `signoff sim` at both corners, `inject/qpair.txt` and `doc/generated/` (about 9 minutes, not part of CI) |
 
@@ -79,6 +81,20 @@ For the two cells, `drc`, `abutment`, `lvs`, `pex`, `lef`, `original` and
 `rebuilt` pass. `signoff`'s LVS reduces `ptap1` and `ntap1` to wires, so it
 cannot show that the ring devices are drawn; the ring deck's `ring.match`
 will stand in for that, and a row whose reason starts with 'tool:' says so.
+
+## Liberty and Verilog
+
+`char/characterise.tcl` characterises every laid-out cell at both corners
+with ngspice on the netlist of `signoff extract`, with the kit's thresholds
+(50 % delay, 20 % to 80 % slew), a straight-ramp input and the 7 by 7 slew
+and load grid of the kit's inverter of the same drive. It writes delay,
+slew and energy tables, pin capacitance and leakage in every input state
+(ns, pF, pJ, pW). The C-element is a `statetable` cell with one arc a
+related pin and edge, each with `when` on the other input. Setup, hold and
+pulse-width tables are not written yet, because no laid-out cell needs them.
+`views/lib/` and `views/verilog/` hold the committed copies, which
+`signoff run` compares with a fresh build. The kit comparison is in
+[doc/comparison.rst](doc/comparison.rst).
 
 ## Upset injection
 
@@ -105,6 +121,7 @@ of its output C-element and must make the first row fail.
 |---|---|
 | [doc/template.rst](doc/template.rst) | row, tracks, wells, ties, rings, and the vertical budget of a ringed cell |
 | [doc/cells/ldutlatch.rst](doc/cells/ldutlatch.rst) | the LDUT latch: reconstruction from Section 3.1 of the reference paper, readings and their pair tables, departures, node table, write check |
+| [doc/comparison.rst](doc/comparison.rst) | Tilco cells against the kit's, through the same benches |
 | [doc/hardening.rst](doc/hardening.rst) | upset injection: strike, hold states, search, pair strikes, critical charge tables and Qpair |
 | [doc/design_review.rst](doc/design_review.rst) | findings of the design review and the tests that cover them |
 | [doc/ci_budget.rst](doc/ci_budget.rst) | measured stage and check times, and the projection for sixteen cells |
