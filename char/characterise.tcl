@@ -611,9 +611,4 @@ proc char::main {arguments} {
     }
 }
 
-if {[file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {char::main $argv} message]} {
-        puts stderr "error: $message"
-        exit 1
-    }
-}
+bench::as_script [info script] {char::main $argv}

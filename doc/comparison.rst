@@ -15,7 +15,7 @@ Inverter
 5 % of input capacitance. Delay, energy and leakage agree within 1 %.
 
 The table comes from ``char/characterise.tcl`` run on both extracted
-netlists by ``make compare`` at commit COMMIT, at one point of the grid
+netlists by ``make compare`` at commit 34fe81c, at one point of the grid
 (input slew 0.0966 ns from 20 % to 80 %, load 0.078 pF). Energy is the
 rise plus fall energy drawn from the supply, less leakage and the load's
 C V^2, and the input capacitance is the mean of the rising and falling

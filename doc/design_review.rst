@@ -93,7 +93,9 @@ its row.
      - high
      - One ngspice process a table; constraints by a secant search of about
        4 steps a point.
-     - pending: stage time of the characteriser in ``doc/ci_budget.rst``
+     - measured time of ``char/characterise.tcl`` on the first two cells
+       in ``doc/ci_budget.rst``; pending: the constraint search and the
+       budget of sixteen cells (``ci:characterisation_budget``)
    * - R10
      - Injection needs about 2,160 runs, and the feedback-cut fault reruns the
        whole campaign.

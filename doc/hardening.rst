@@ -202,7 +202,7 @@ Results
 -------
 
 The tables below are the least critical charge of every net over its hold
-states, from the ``make compare`` run at commit 95936e2, which ran both node
+states, from the ``make compare`` run at commit 34fe81c, which ran both node
 benches through ``signoff sim`` at both corners.
 
 ``tilco_celem2_1`` is weakest at ``yb`` and at the stack nodes ``n2`` and
@@ -223,7 +223,7 @@ critical charge to at least 17.2 fC at both corners: the kit latch's least
 critical charge at ``qint`` at ``typ_1p20V_25C``, the larger of its two
 corners. The C-element meets it with 39.8 fC and 27.4 fC.
 
-.. list-table:: Pair charge, from ``inject/qpair.txt`` (``make compare`` at commit 95936e2)
+.. list-table:: Pair charge, from ``inject/qpair.txt`` (``make compare`` at commit 34fe81c)
    :header-rows: 1
 
    * - corner

@@ -477,6 +477,25 @@ proc bench::fc {charge} {
     return [format %.3g $charge]
 }
 
+# Last figures of a bench: its struck runs and wall time
+proc bench::closing {started} {
+    variable runs
+    puts "struck_runs = $runs"
+    puts [format "bench_seconds = %.1f" [expr {([clock milliseconds] - $started) / 1000.0}]]
+}
+
+# Run a command when the file is the script itself, not when a test
+# sources it, and turn an error into a message and exit code 1
+proc bench::as_script {script command} {
+    if {[file normalize $::argv0] ne [file normalize $script]} {
+        return
+    }
+    if {[catch {uplevel #0 $command} message]} {
+        puts stderr "error: $message"
+        exit 1
+    }
+}
+
 namespace eval pool {
     variable running 0
 }

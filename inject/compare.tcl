@@ -17,30 +17,6 @@ namespace eval compare {
     variable sweep_step 0.5
 }
 
-# Corners of the limits file: name and supply of each
-proc compare::corners {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    set result {}
-    foreach block [lrange [regexp -all -inline -indices {\[\[corner\]\]} $text] 0 end] {
-        set rest [string range $text [lindex $block 1]+1 end]
-        set end [string first "\[" $rest]
-        if {$end >= 0} {
-            set rest [string range $rest 0 $end-1]
-        }
-        if {![regexp {name\s*=\s*"([^"]+)"} $rest -> name] ||
-                ![regexp {vdd\s*=\s*([0-9.]+)} $rest -> vdd]} {
-            error "$path: a corner without a name or supply"
-        }
-        lappend result $name $vdd
-    }
-    if {![llength $result]} {
-        error "$path: no corner"
-    }
-    return $result
-}
-
 # Rows of a per-node table: node state pass fail, fail Inf above Qmax
 proc compare::read_table {path} {
     if {![file readable $path]} {
@@ -254,11 +230,13 @@ proc compare::main {} {
     puts "signoff extract $kit"
     exec signoff extract $config $kit >@stdout 2>@stderr
 
-    set corners [corners $limits]
+    set corners [char::corners $limits]
     set qpair {}
     foreach cell [list $kit tilco_celem2_1 tilco_ldutlatch_1] {
         set tables {}
-        foreach {corner vdd} $corners {
+        foreach found $corners {
+            set corner [dict get $found name]
+            set vdd [dict get $found vdd]
             set folder [simulate ${cell}_nodes $corner]
             dict set tables $corner [read_table $folder/nodes.csv]
             if {$cell eq $kit} {
@@ -289,9 +267,4 @@ proc compare::main {} {
     write_file [file join $::inject_dir qpair.txt] [join $lines \n]
 }
 
-if {[file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {compare::main} message]} {
-        puts stderr "error: $message"
-        exit 1
-    }
-}
+bench::as_script [info script] compare::main

@@ -122,14 +122,7 @@ proc main {arguments} {
             puts "$label: [join $misses]"
         }
     }
-    puts "struck_runs = $bench::runs"
-    puts [format "bench_seconds = %.1f" [expr {([clock milliseconds] - $started) / 1000.0}]]
+    bench::closing $started
 }
 
-# Run only as a script, so that tests can source the procedures
-if {[file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {main $argv} message]} {
-        puts stderr "error: $message"
-        exit 1
-    }
-}
+bench::as_script [info script] {main $argv}

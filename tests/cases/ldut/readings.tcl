@@ -106,13 +106,17 @@ proc ldut::write {name title} {
     puts "wrote $path"
 }
 
-# Reading A: S3 written from D and floating in hold, one clock inverter
-proc ldut::reading_a {} {
+# Readings A and B: S1, S2 and S4 written from D, S3 written from D and in
+# hold floating (A) or fed back from Q (B), one clock inverter
+proc ldut::reading {name title {feedback {}}} {
     inverter GATE ckb clock
     gate D S1 GATE ckb write
     gate D S2 GATE ckb write
     gate D S4 GATE ckb write
     gate D S3 GATE ckb write
+    if {$feedback ne ""} {
+        gate $feedback S3 ckb GATE hold
+    }
     celement {S2 S4} S1b module
     inverter S1b S1 narrow
     celement {S1 S4} S2b module
@@ -121,26 +125,7 @@ proc ldut::reading_a {} {
     inverter S4b S4 narrow
     celement {S2 S3} S5 element
     clocked S5 S4b GATE ckb Q
-    write ldut_reading_a "LDUT reading A: S3 precharged from D and floating in hold"
-}
-
-# Reading B: as A, with S3 fed back from Q in hold
-proc ldut::reading_b {} {
-    inverter GATE ckb clock
-    gate D S1 GATE ckb write
-    gate D S2 GATE ckb write
-    gate D S4 GATE ckb write
-    gate D S3 GATE ckb write
-    gate Q S3 ckb GATE hold
-    celement {S2 S4} S1b module
-    inverter S1b S1 narrow
-    celement {S1 S4} S2b module
-    inverter S2b S2 narrow
-    celement {S1 S2} S4b module
-    inverter S4b S4 narrow
-    celement {S2 S3} S5 element
-    clocked S5 S4b GATE ckb Q
-    write ldut_reading_b "LDUT reading B: S3 fed back from Q in hold"
+    write $name $title
 }
 
 # Repair: Q is the third input of every module C-element, the fourth gate
@@ -167,8 +152,8 @@ proc ldut::repair {{name ldut_repair} {feed S4} {clocks {ckb1 ckb2}} {s4 narrow}
     write $name "LDUT repair: Q into the module's C-elements, S3 from $feed in hold, clock from [join [lsort -unique $clocks] { and }]"
 }
 
-ldut::reading_a
-ldut::reading_b
+ldut::reading ldut_reading_a "LDUT reading A: S3 precharged from D and floating in hold"
+ldut::reading ldut_reading_b "LDUT reading B: S3 fed back from Q in hold" Q
 ldut::repair
 ldut::repair ldut_repair_q Q
 ldut::repair ldut_repair_one_clock S4 {ckb ckb}

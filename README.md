@@ -58,7 +58,7 @@ and never copies or wraps its checks.
 | `make verilog` | `build/verilog/CELL.v`, models with `specify` delays from the typical Liberty (`char/verilog.tcl`) |
 | `make views` | copies the built LEF, CDL, Liberty and Verilog over `views/`, after a change to a cell |
 | `make signoff` | `signoff run signoff/tilco.toml` |
-| `make compare` | the node benches of `sg13g2_dlhq_1`, `tilco_celem2_1` and `tilco_ldutlatch_1` through `signoff sim` at both corners, `inject/qpair.txt` and `doc/generated/` (about 9 minutes, not part of CI) |
+| `make compare` | the node benches of `sg13g2_dlhq_1`, `tilco_celem2_1` and `tilco_ldutlatch_1` through `signoff sim` at both corners, `inject/qpair.txt` and `doc/generated/` (about 12 minutes, not part of CI) |
 
 A missing or garbled schematic, layout script or spec file stops the build
 with an error that names the file, and nothing under `views/` changes. The
