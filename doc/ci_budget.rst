@@ -46,6 +46,14 @@ suites (95 cases), 0.3 s for ``make all`` and 242 s for ``signoff run``, of
 which ``spec`` took 228 s (both corners of three benches side by side with
 ``drc`` at 25 s and ``abutment`` at 42 s) and ``faults`` 14 s.
 
+With the characteriser and the Liberty and Verilog views, a run of
+``bash .ci/run`` in a clean clone of commit 853b697, held to 2 cores, took
+369 s in all: 97.8 s for the tcltest suites (112 cases; the characteriser's
+suite builds both Liberty files, about 60 s, which ``make all`` then finds
+up to date) and 270 s for ``signoff run``. Inside it ``spec`` took 256 s and
+``arcs``, which simulates every table again, 244 s, side by side; ``logic``
+took 44 s and ``faults`` 14 s.
+
 Check groups of ``signoff run``
 -------------------------------
 
