@@ -362,7 +362,6 @@ proc bench::strike {context sessionVar controls state charge_fc} {
     variable strike_ns
     variable settle_ns
     variable tmax_ps
-    variable charge_tolerance
     set name [dict get $state name]
     set control [dict get $controls $name]
     set voltages [dict get $control voltages]
@@ -421,12 +420,18 @@ proc bench::strike {context sessionVar controls state charge_fc} {
     foreach net $targets {
         incr index
         set delivered [expr {([spice::value $values tb_qup$index] + [spice::value $values tb_qdown$index]) * 1e15}]
-        if {abs($delivered - $charge_fc) > $charge_tolerance * $charge_fc} {
+        if {![delivered_ok $delivered $charge_fc]} {
             error [format "charge delivered to %s is %.4g fC, not %.4g fC" $net $delivered $charge_fc]
         }
         dict set result delivered $net $delivered
     }
     return $result
+}
+
+# Delivered charge within the tolerance of the asked one
+proc bench::delivered_ok {delivered asked} {
+    variable charge_tolerance
+    return [expr {abs($delivered - $asked) <= $charge_tolerance * $asked}]
 }
 
 # Outcome of a struck run: recovered (every judged net right at hold end),

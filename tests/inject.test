@@ -287,6 +287,14 @@ test inject-pair-figures-none "a pair with no state fails" -body {
     pair_figures {}
 } -returnCodes error -result "a pair has no hold state"
 
+test inject-charge-inside "a delivered charge 0.9 % off the asked one is accepted, below and above" -body {
+    list [bench::delivered_ok 49.55 50.0] [bench::delivered_ok 50.45 50.0]
+} -result {1 1}
+
+test inject-charge-past "a delivered charge 1.1 % off the asked one is refused, below and above" -body {
+    list [bench::delivered_ok 49.45 50.0] [bench::delivered_ok 50.55 50.0]
+} -result {0 0}
+
 # Strike charge against an ideal capacitor
 
 test inject-charge-capacitor "a strike of Q moves an ideal 1 pF node by Q/C, up and down" -body {
