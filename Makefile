@@ -5,10 +5,10 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 BUILD := build
 CELLS := tilco_inv_2 tilco_celem2_1
+CONFIG := signoff/tilco.toml
 
 # Cells whose layout is not drawn yet: schematic and CDL only
 SCHEMATIC_CELLS := tilco_ldutlatch_1
-CONFIG := signoff/tilco.toml
 
 # Every tool call names the kit itself, because the shell may set another
 export PDK := ihp-sg13g2
@@ -53,10 +53,11 @@ $(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds $(BUILD)/cdl/%.cdl
 	signoff extract $(CONFIG) $*
 
 # Both corners in one run, so that the tables share their sessions
-$(LIBS) &: $(SPICE) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).yaml) char/characterise.tcl inject/spice.tcl
+$(LIBS) &: $(SPICE) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).yaml) char/characterise.tcl \
+		$(wildcard inject/*.tcl) common/spec.tcl
 	tclsh char/characterise.tcl $(CELLS)
 
-$(VERILOG) &: $(BUILD)/lib/tilco_typ_1p20V_25C.lib char/verilog.tcl
+$(VERILOG) &: $(BUILD)/lib/tilco_typ_1p20V_25C.lib char/verilog.tcl common/spec.tcl
 	tclsh char/verilog.tcl $(BUILD)/lib/tilco_typ_1p20V_25C.lib $(BUILD)/verilog $(CELLS)
 
 # Copy the built abstracts, netlists, Liberty and models over the committed

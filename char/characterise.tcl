@@ -504,15 +504,14 @@ proc char::liberty_cell {data} {
 
     # Inputs: capacitance of each edge, under its arcs
     foreach pin [dict get $spec inputs] {
-        set rise {}
-        set fall {}
+        set edges {}
         foreach arc [dict get $data arcs] {
             if {[dict get $arc pin] eq $pin} {
-                lappend [expr {[dict get $arc input_edge] eq "rise" ? "rise" : "fall"}] [dict get $arc capacitance]
+                dict lappend edges [dict get $arc input_edge] [dict get $arc capacitance]
             }
         }
-        set rise [tcl::mathfunc::max {*}$rise]
-        set fall [tcl::mathfunc::max {*}$fall]
+        set rise [tcl::mathfunc::max {*}[dict get $edges rise]]
+        set fall [tcl::mathfunc::max {*}[dict get $edges fall]]
         lappend lines "    pin ($pin) \{" "      direction : \"input\";" \
             [format "      capacitance : %.6g;" [expr {($rise + $fall) / 2.0}]] \
             [format "      rise_capacitance : %.6g;" $rise] [format "      fall_capacitance : %.6g;" $fall] \

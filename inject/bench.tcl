@@ -36,10 +36,6 @@ namespace eval bench {
     variable runs 0
 }
 
-proc bench::usage {message} {
-    error "$message"
-}
-
 # Options of a bench script; defaults come from signoff's environment
 proc bench::options {script arguments} {
     global env inject_dir
@@ -140,8 +136,7 @@ proc bench::setup {options} {
 # Nets that are struck: all but the supplies and the inputs, which ideal
 # sources drive
 proc bench::struck_nets {context} {
-    set spec [dict get $context spec]
-    set skipped [concat $bench::supplies [dict get $spec inputs]]
+    set skipped [skipped_nets $context]
     set result {}
     foreach net [dict get $context ports] {
         if {[lsearch -nocase -exact $skipped $net] < 0} {
@@ -457,7 +452,7 @@ proc bench::outcome {context controls state result} {
 proc bench::controls {context} {
     set tasks {}
     foreach state [dict get $context states] {
-        lappend tasks [list bench::control_task $context $state]
+        lappend tasks [list bench::control $context $state]
     }
     set results [pool::run $tasks [dict get $context options jobs]]
     set controls {}
@@ -468,10 +463,6 @@ proc bench::controls {context} {
             $name [dict get $result points] $bench::long_ms]
     }
     return $controls
-}
-
-proc bench::control_task {context state} {
-    return [control $context $state]
 }
 
 # Format a charge in fC
