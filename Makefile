@@ -23,7 +23,7 @@ VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
 
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
-.PHONY: all cdl gds lef extract lib verilog views signoff test tests compare clean
+.PHONY: all cdl gds lef extract lib verilog views rules signoff test tests compare clean
 
 all: cdl gds lef lib verilog
 
@@ -59,6 +59,15 @@ $(LIBS) &: $(SPICE) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).yaml) char/cha
 
 $(VERILOG) &: $(BUILD)/lib/tilco_typ_1p20V_25C.lib char/verilog.tcl common/spec.tcl
 	tclsh char/verilog.tcl $(BUILD)/lib/tilco_typ_1p20V_25C.lib $(BUILD)/verilog $(CELLS)
+
+# Ring rule deck on every drawn cell; a report is kept for a cell that fails
+rules: $(GDS) $(CDL)
+	@mkdir -p $(BUILD)/rules
+	@status=0; for cell in $(CELLS); do \
+		klayout -b -r rules/rings.drc -rd gds=$(BUILD)/gds/$$cell.gds \
+			-rd spec=cells/$$cell/$$cell.yaml -rd cdl=$(BUILD)/cdl/$$cell.cdl \
+			-rd report=$(BUILD)/rules/$$cell.json || status=1; \
+	done; exit $$status
 
 # Copy the built abstracts, netlists, Liberty and models over the committed
 # views

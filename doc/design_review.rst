@@ -26,8 +26,9 @@ its row.
      - high
      - ``ring.tie`` counts contacts on the ring's own bars only: at least one,
        at most 6.0 um apart, on Metal1 to the rail (``doc/template.rst``).
-     - pending: planted fault ``ring_contact`` and a test layout whose own
-       bars carry no contact
+     - planted fault ``ring_contact`` (``signoff run``, faults check);
+       ``rings-bare``, ``rings-unstrapped`` and the pitch cases of
+       ``tests/rings.test``
    * - R2
      - The kit's tap recognition merges a ring with its tie row, so a count
        of taps never equals the ring instances of the schematic.
@@ -36,7 +37,10 @@ its row.
        with the ring instances of the spec file and the CDL. A 'tool:' row
        records that ``signoff``'s LVS reduces taps to wires.
      - ``tests/spec.test`` checks that every ring of a spec file is a
-       ``ptap1`` or ``ntap1`` instance of the CDL; pending: the deck itself
+       ``ptap1`` or ``ntap1`` instance of the CDL; ``rings-missing``,
+       ``rings-extra``, ``rings-split`` and the netlist cases of
+       ``tests/rings.test``; ``make rules`` on every drawn cell in
+       ``make test``
    * - R3
      - A clock multiplexer has no storage node, so a strike can never fail it
        and a false GCLK pulse of the clock gate counts as recovered.

@@ -36,6 +36,7 @@ if {[file readable $results]} {
 
 foreach {name command} [list \
     build [list make all] \
+    rules [list make rules] \
     signoff [list signoff run $config]] {
     if {[stage $name {*}$command]} {
         incr failed

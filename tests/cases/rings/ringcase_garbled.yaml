@@ -1,0 +1,4 @@
+cell: ringcase
+storage: [X, Xb
+pairs:
+  - [X, Xb]

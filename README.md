@@ -22,8 +22,8 @@ a Metal1 track (y = 0.42 k) and a Metal2 track (x = 0.24 + 0.48 j). The site
 is `tilco_site`, 0.48 um by 5.04 um, SYMMETRY Y.
 
 The rest of the library (the LDUT latch's layout, the DICE latch, the clock gate, the clock
-multiplexer, drive-4 cells, ties, tap and fill), the ring rule deck and the
-blocks are not built yet. Each is a row of
+multiplexer, drive-4 cells, ties, tap and fill) and the blocks are not built
+yet. Each is a row of
 [signoff/pending](signoff/pending) with its reason.
 
 ## Each cell's sources
@@ -56,6 +56,7 @@ and never copies or wraps its checks.
 | `make extract` | `build/extracted/CELL.spice` (`signoff extract`) |
 | `make lib` | `build/lib/tilco_typ_1p20V_25C.lib` and `build/lib/tilco_slow_1p08V_125C.lib` (`char/characterise.tcl` on the extracted netlists) |
 | `make verilog` | `build/verilog/CELL.v`, models with `specify` delays from the typical Liberty (`char/verilog.tcl`) |
+| `make rules` | `build/rules/CELL.json`, the ring rule deck `rules/rings.drc` on every drawn cell ([doc/rings.rst](doc/rings.rst)) |
 | `make views` | copies the built LEF, CDL, Liberty and Verilog over `views/`, after a change to a cell |
 | `make signoff` | `signoff run signoff/tilco.toml` |
 | `make compare` | the node benches of `sg13g2_dlhq_1`, `tilco_celem2_1` and `tilco_ldutlatch_1` through `signoff sim` at both corners, `inject/qpair.txt` and `doc/generated/` (about 12 minutes, not part of CI) |
@@ -65,7 +66,8 @@ with an error that names the file, and nothing under `views/` changes. The
 environment of the build machine may set `PDK` to another kit, so every
 tool call sets `PDK=ihp-sg13g2` itself.
 
-`make test` prints each stage's wall time, then `signoff/pending` whole,
+`make test` runs the tcltest suites, `make all`, `make rules` and `signoff run`.
+It prints each stage's wall time, then `signoff/pending` whole,
 and ends with a line `N passed, N failed`. `.ci/run` installs what it uses, works with an empty
 HOME and calls `make test`.
 
@@ -79,8 +81,19 @@ specification's part and is an exact copy of the locked file.
 
 For the two cells, `drc`, `abutment`, `lvs`, `pex`, `lef`, `original` and
 `rebuilt` pass. `signoff`'s LVS reduces `ptap1` and `ntap1` to wires, so it
-cannot show that the ring devices are drawn; the ring deck's `ring.match`
-will stand in for that, and a row whose reason starts with 'tool:' says so.
+cannot show that the ring devices are drawn. The ring deck's `ring.match`
+stands in for that, and a row whose reason starts with 'tool:' says so.
+The planted fault `tests/faults/ring_contact.patch` removes one ring
+contact of `tilco_celem2_1` and must make `make rules` fail on `ring.tie`.
+
+## Ring rule deck
+
+`rules/rings.drc` checks that every NMOS and PMOS that drives a storage node
+lies inside a closed ring of its tap kind, that each ring's own bars carry
+contacts strapped to the rail at most 6.0 um apart along the ring, that the
+rings match those of the spec file and the CDL, and that the drains of each
+declared pair are at least 1.44 um apart. Both drawn cells pass. The rules,
+the report and the test layouts are in [doc/rings.rst](doc/rings.rst).
 
 ## Liberty and Verilog
 
@@ -123,6 +136,7 @@ of its output C-element and must make the first row fail.
 | [doc/cells/ldutlatch.rst](doc/cells/ldutlatch.rst) | the LDUT latch: reconstruction from Section 3.1 of the reference paper, readings and their pair tables, departures, node table, write check |
 | [doc/comparison.rst](doc/comparison.rst) | Tilco cells against the kit's, through the same benches |
 | [doc/hardening.rst](doc/hardening.rst) | upset injection: strike, hold states, search, pair strikes, critical charge tables and Qpair |
+| [doc/rings.rst](doc/rings.rst) | the ring rule deck: rules, exit codes, report and test layouts |
 | [doc/design_review.rst](doc/design_review.rst) | findings of the design review and the tests that cover them |
 | [doc/ci_budget.rst](doc/ci_budget.rst) | measured stage and check times, and the projection for sixteen cells |
 | [cells/tilco_celem2_1/notes.rst](cells/tilco_celem2_1/notes.rst) | C-element topology, sizes and layout |
