@@ -54,6 +54,14 @@ up to date) and 270 s for ``signoff run``. Inside it ``spec`` took 256 s and
 ``arcs``, which simulates every table again, 244 s, side by side; ``logic``
 took 44 s and ``faults`` 14 s.
 
+With the ring deck, a run of ``bash .ci/run`` in a clean clone of commit
+b8e5502 on all 8 cores took 388 s: 137.7 s for the tcltest suites (144
+cases), 4.3 s for ``make rules`` on both cells and the rest in
+``signoff run``, where ``faults`` took 16 s with the ring-contact fault.
+The ring deck's suite alone took 58 s, because each of its 30 cases starts
+KLayout, which takes about 1.8 s before the deck runs. It grows by one run
+a case, not by cell size, and ``make rules`` grows by about 2 s a cell.
+
 Check groups of ``signoff run``
 -------------------------------
 

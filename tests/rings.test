@@ -22,7 +22,14 @@ exec klayout -b -r [file join $cases generate.py] -rd out=$scratch >@stdout 2>@s
 # Run the deck on one layout; returns the exit code, the printed lines and
 # the report, which is empty when the deck wrote none
 proc deck {layout {spec ringcase.yaml} {cdl ringcase.cdl}} {
-    global cases scratch
+    global cases scratch runs
+
+    # Reuse a run with the same inputs, because KLayout takes about 2 s
+    # to start
+    set key [list $layout $spec $cdl]
+    if {[dict exists $runs $key]} {
+        return [dict get $runs $key]
+    }
     set report [file join $scratch [file rootname $layout].[file rootname $spec].[file rootname $cdl].json]
     file delete $report
     set gds [expr {[file pathtype $layout] eq "absolute" ? $layout : [file join $scratch $layout.gds]}]
@@ -37,8 +44,10 @@ proc deck {layout {spec ringcase.yaml} {cdl ringcase.cdl}} {
         set data [json::json2dict [read $handle]]
         close $handle
     }
+    dict set runs $key [list $code $output $data]
     return [list $code $output $data]
 }
+set runs {}
 
 # Rules that the deck says fail
 proc failing {output} {
