@@ -1,6 +1,7 @@
 # Tilco library build
 
 PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
 KIT := $(PDK_ROOT)/ihp-sg13g2
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 BUILD := build
@@ -23,9 +24,9 @@ VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
 
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
-.PHONY: all cdl gds lef extract lib verilog views rules signoff test tests compare clean
+.PHONY: all cdl gds lef extract lib verilog views rules block signoff test tests compare clean
 
-all: cdl gds lef lib verilog
+all: cdl gds lef lib verilog block
 
 cdl: $(CDL)
 gds: $(GDS)
@@ -59,6 +60,37 @@ $(LIBS) &: $(SPICE) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).yaml) char/cha
 
 $(VERILOG) &: $(BUILD)/lib/tilco_typ_1p20V_25C.lib char/verilog.tcl common/spec.tcl
 	tclsh char/verilog.tcl $(BUILD)/lib/tilco_typ_1p20V_25C.lib $(BUILD)/verilog $(CELLS)
+
+# Central block: fixed placement, routing, merge and timing at both corners
+BLOCK := $(BUILD)/block
+CORNERS := typ_1p20V_25C slow_1p08V_125C
+block: $(BLOCK)/central.gds $(CORNERS:%=$(BLOCK)/central.%.sta.txt)
+
+blocks/central/central.v: blocks/central/pipeline.tcl
+	tclsh $< $@
+
+$(BLOCK)/central.odb $(BLOCK)/central.def $(BLOCK)/central.v $(BLOCK)/central.spef &: \
+		blocks/central/central.v blocks/central/central.sdc blocks/central/config.tcl \
+		$(wildcard blocks/flow/*.tcl) layout/pin_access.tcl views/openroad/tracks.tcl \
+		$(LEF) $(BUILD)/lib/tilco_typ_1p20V_25C.lib
+	@mkdir -p $(BLOCK)
+	BLOCK_DIR=blocks/central BLOCK_BUILD=$(BLOCK) BLOCK_LEFS="$(CELLS:%=$(BUILD)/lef/%.lef)" \
+		BLOCK_LIB=$(BUILD)/lib/tilco_typ_1p20V_25C.lib \
+		openroad -no_init -exit blocks/flow/run.tcl > $(BLOCK)/central.flow.log 2>&1 \
+		|| { tail -n 20 $(BLOCK)/central.flow.log; exit 1; }
+	@grep -E '^(== step|pin access)' $(BLOCK)/central.flow.log
+
+$(BLOCK)/central.gds: $(BLOCK)/central.def blocks/flow/merge.py $(GDS) $(LEF)
+	klayout -b -r blocks/flow/merge.py -rd def_file=$< \
+		-rd lefs="$(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef $(CELLS:%=$(BUILD)/lef/%.lef)" \
+		-rd gds="$(GDS)" -rd layer_map=$(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.map -rd output=$@
+
+$(BLOCK)/central.%.sta.txt: $(BLOCK)/central.v $(BLOCK)/central.spef $(BUILD)/lib/tilco_%.lib \
+		blocks/central/central.sdc blocks/flow/sta.tcl
+	BLOCK_DESIGN=central BLOCK_BUILD=$(BLOCK) BLOCK_CORNER=$* BLOCK_LIB=$(BUILD)/lib/tilco_$*.lib \
+		BLOCK_SDC=blocks/central/central.sdc sta -no_init -exit blocks/flow/sta.tcl > $(BLOCK)/central.$*.sta.log 2>&1 \
+		|| { tail -n 20 $(BLOCK)/central.$*.sta.log; exit 1; }
+	@grep -E 'slack|data arrival' $@
 
 # Ring rule deck on every drawn cell; a report is kept for a cell that fails
 rules: $(GDS) $(CDL)
