@@ -62,6 +62,12 @@ The ring deck's suite alone took 58 s, because each of its 30 cases starts
 KLayout, which takes about 1.8 s before the deck runs. It grows by one run
 a case, not by cell size, and ``make rules`` grows by about 2 s a cell.
 
+The central block (``make block``) was timed in a clean clone of commit
+0661309 on the 8-core build machine, each part run again on its own:
+1.4 s for the OpenROAD session from floorplan to parasitics, 1.8 s for the
+KLayout merge and under a second for OpenSTA at both corners, about 4 s
+against the 5-minute line. ``routed`` inside ``signoff run`` took 6 s.
+
 Check groups of ``signoff run``
 -------------------------------
 

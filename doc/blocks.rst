@@ -1,0 +1,255 @@
+Blocks
+======
+
+``blocks/central`` is a small block that places and routes every row cell
+of the library with OpenROAD, so that you can see the cells work in a real
+block before you use them in your own. ``make block`` builds it, and
+``signoff run`` judges it with its ``routed`` check: the block uses every
+row cell as now drawn, and its GDS passes the kit's DRC and LVS.
+
+The design
+----------
+
+The block is a 16-stage Muller pipeline (``blocks/central/central.v``,
+written by ``blocks/central/pipeline.tcl``). Stage k is a
+``tilco_celem2_1`` whose input A takes the request of stage k-1 and whose
+input B takes the acknowledge of stage k+1 through a ``tilco_inv_2``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - meaning
+   * - ``req_in``
+     - input
+     - request into stage 0
+   * - ``ack_out``
+     - output
+     - output of stage 0, the acknowledge to the sender
+   * - ``req_out``
+     - output
+     - output of stage 15, the request to the receiver
+   * - ``ack_in``
+     - input
+     - acknowledge from the receiver, inverted into stage 15
+   * - ``VDD``, ``VSS``
+     - supply
+     - Metal4 stripes, pins on the die edge
+
+The block has 32 instances in 4 rows of 60 sites, a core of 28.80 by
+20.16 um in a die of 38.40 by 30.24 um.
+
+Rows and the NWell gap
+----------------------
+
+Every cell's NWell reaches 0.24 um past its side, so two cells n sites
+apart leave 0.48 n - 0.48 um between their wells. Abutted cells (n = 0)
+and cells one site apart (n = 1) have merged wells, and cells two sites
+apart leave 0.48 um, under NW.b (0.62 um). From three sites on (0.96 um)
+the space is legal, but a gap also breaks the tie rows. Until the library
+has fill cells, every row of a block must therefore be filled exactly.
+``blocks/flow/rows.tcl`` takes the instances in the order of the netlist
+and puts them side by side, a row at a time, and it stops with an error
+when a row would run past its last site or a last row would end short. A
+stage (11 + 4 sites) fills a quarter of a 60-site row, so four stages
+make one row. The placement is fixed (``FIRM``), and no placer runs.
+
+Tracks
+------
+
+``views/openroad/tracks.tcl`` is the library's track file. Use it in place
+of the ORFS platform's ``make_tracks.tcl``, which is made for the kit's
+3.78 um row and puts vias off the template's landings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - layer
+     - direction
+     - pitch (um)
+     - first track (um)
+   * - Metal1
+     - horizontal
+     - 0.42
+     - 0
+   * - Metal2
+     - vertical
+     - 0.48
+     - 0.24
+   * - Metal3, Metal5
+     - horizontal
+     - 0.42
+     - 0
+   * - Metal4
+     - vertical
+     - 0.48
+     - 0.24
+   * - TopMetal1
+     - vertical
+     - 3.28
+     - 1.64
+   * - TopMetal2
+     - horizontal
+     - 4.0
+     - 2.0
+
+The upper layers keep the technology LEF's pitches. Their vertical tracks
+start on the Metal2 columns and their horizontal tracks on the Metal1
+lines, so that vias stack. Offsets count from the die's lower-left corner,
+so the core must start a whole number of sites (0.48 um) and of Metal1
+lines (0.42 um) from it. The central block starts its core 4.80 um (10
+sites) and 5.04 um (one row) in.
+
+Flow
+----
+
+``blocks/flow/run.tcl`` runs one OpenROAD session through one small file a
+step, with the block's settings from ``blocks/central/config.tcl``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - file
+     - does
+   * - floorplan
+     - ``floorplan.tcl``
+     - reads the kit's technology LEF, ``tilco_site`` and the cells' LEF, the
+       typical Liberty, the netlist and the SDC; sizes the core to the rows of
+       the fixed placement; makes the tracks
+   * - place
+     - ``place.tcl``
+     - places every instance in its row, flipped as the row is, and checks
+       the placement
+   * - pdn
+     - ``pdn.tcl``
+     - Metal1 rails over the cells' rails and Metal4 stripes, 1.0 um wide at
+       a 9.6 um pitch, with the ``VDD`` and ``VSS`` pins
+   * - pins
+     - ``pins.tcl``
+     - signal pins on Metal2 and Metal3 at the die edge
+   * - route
+     - ``route.tcl``
+     - global and detailed routing on Metal2 to Metal5
+   * - pin report
+     - ``pin_report.tcl``
+     - the access points of every cell pin, and an error if a pin has fewer
+       than two on template crossings
+   * - finish
+     - ``finish.tcl``
+     - database, DEF, netlist and parasitics (OpenRCX with the ORFS
+       platform's IHP rules)
+
+``blocks/flow/merge.py`` (KLayout) then reads the DEF with the technology
+LEF, the cells' LEF and the ORFS platform's layer map, takes each cell's
+layout from its GDS, and writes ``build/block/central.gds``. A missing or
+garbled LEF or DEF, or a component whose cell no GDS file holds, stops it
+with a message that names the file.
+
+Results
+-------
+
+The figures below come from ``make block`` in a clean clone of commit
+0661309.
+
+The detailed router finished with no violation. ``signoff run --only
+routed`` on the same build found both cells used as now drawn, LVS matched
+(288 devices) and the kit's KLayout DRC found no violation.
+
+Pin access
+~~~~~~~~~~
+
+A template crossing is a Metal2 column (x = 0.24 + 0.48 j) on a Metal1 line
+(y = 0.42 k), where a Via1 lands on the cell's pin. The router's log reports
+52 access points generated and 30 valid Via1 access points for the 4
+unique placements (each cell upright and flipped), with no pin left
+without one. The table lists the access points that the router kept in the
+database, in the frame of the placed cell, from
+``build/block/central.pin_access.txt``. Every pin has at least two on
+template crossings, so no cell needed a change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - pin
+     - row
+     - access points
+     - on crossings
+   * - ``tilco_celem2_1``
+     - A
+     - upright, flipped
+     - 3, 3
+     - 2, 2
+   * - ``tilco_celem2_1``
+     - B
+     - upright, flipped
+     - 4, 4
+     - 4, 4
+   * - ``tilco_celem2_1``
+     - Y
+     - upright, flipped
+     - 3, 3
+     - 2, 2
+   * - ``tilco_inv_2``
+     - A
+     - upright, flipped
+     - 3, 3
+     - 2, 2
+   * - ``tilco_inv_2``
+     - Y
+     - upright, flipped
+     - 4, 4
+     - 4, 4
+
+The C-element's A and Y and the inverter's A each have a third point
+between the two Metal1 lines of their landing (y = 2.31 um upright), half
+a pitch off the lines.
+
+Timing
+~~~~~~
+
+OpenSTA (``blocks/flow/sta.tcl``) reads the routed netlist, the parasitics
+and the Liberty of one corner. Each pair of neighbouring stages forms a
+loop, through A of the later C-element and the inverter into B of the
+earlier one. The SDC breaks every loop at the inverters' A to Y arcs, so
+the request path from ``req_in`` through all 16 C-elements to ``req_out``
+is timed, and the acknowledge path is not. The bound of 10 ns between ports
+(``set_max_delay``) is only there to make the path a constrained one; the
+block has no specification of its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - longest path
+     - delay (ns)
+     - per stage (ns)
+   * - ``typ_1p20V_25C``
+     - ``req_in`` to ``req_out``, falling
+     - 3.255
+     - 0.20
+   * - ``slow_1p08V_125C``
+     - ``req_in`` to ``req_out``, falling
+     - 5.223
+     - 0.33
+
+By hand, an inner stage drives the next C-element's A (5.0 fF), an
+inverter's A (6.3 fF) and wire, about 13 fF. In the typical Liberty the
+falling A to Y delay at 13 fF is 0.181 ns at an input slew of 0.019 ns
+and 0.205 ns at 0.097 ns, so at the path's slew of 0.079 ns it is
+0.199 ns. Sixteen stages give 3.19 ns, against 3.255 ns from OpenSTA with
+its 0.1 ns input slew into the first stage.
+
+Running it
+----------
+
+``make block`` needs OpenROAD, OpenSTA and KLayout on the path and the ORFS
+platform in ``$FLOW_HOME`` for its layer map and extraction rules. It
+writes into ``build/block/``: ``central.odb``, ``central.def``,
+``central.v``, ``central.spef``, ``central.gds``,
+``central.pin_access.txt``, ``central.CORNER.sta.txt`` and the flow's log.
+To build your own block on the library, copy ``blocks/central/config.tcl``
+next to your netlist and SDC, and run ``blocks/flow/run.tcl`` with
+``BLOCK_DIR`` pointing at it, as the ``Makefile`` does.

@@ -21,9 +21,12 @@ edges. Pins are on Metal1 and each holds a full Via1 landing on a crossing of
 a Metal1 track (y = 0.42 k) and a Metal2 track (x = 0.24 + 0.48 j). The site
 is `tilco_site`, 0.48 um by 5.04 um, SYMMETRY Y.
 
-The rest of the library (the LDUT latch's layout, the DICE latch, the clock gate, the clock
-multiplexer, drive-4 cells, ties, tap and fill) and the blocks are not built
-yet. Each is a row of
+`blocks/central`, a 16-stage Muller pipeline of both drawn cells, is placed
+and routed with OpenROAD on the library's own tracks
+(`views/openroad/tracks.tcl`); see [doc/blocks.rst](doc/blocks.rst). The
+rest of the library (the LDUT latch's layout, the DICE latch, the clock
+gate, the clock multiplexer, drive-4 cells, ties, tap and fill) and the
+block `blocks/siso4` are not built yet. Each is a row of
 [signoff/pending](signoff/pending) with its reason.
 
 ## Each cell's sources
@@ -41,7 +44,10 @@ stops the build.
 ## Build and test
 
 You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Magic,
-xschem, Netgen, KLayout, ngspice, Tcl with tcllib, and `signoff`, the
+xschem, Netgen, KLayout, ngspice, OpenROAD with OpenSTA, the
+OpenROAD-flow-scripts platform `ihp-sg13g2` under `$FLOW_HOME` (default
+`/opt/orfs/flow`, for its layer map and extraction rules), Tcl with tcllib,
+and `signoff`, the
 sign-off command installed on the build machine. The project needs `signoff`
 and never copies or wraps its checks.
 
@@ -56,6 +62,7 @@ and never copies or wraps its checks.
 | `make extract` | `build/extracted/CELL.spice` (`signoff extract`) |
 | `make lib` | `build/lib/tilco_typ_1p20V_25C.lib` and `build/lib/tilco_slow_1p08V_125C.lib` (`char/characterise.tcl` on the extracted netlists) |
 | `make verilog` | `build/verilog/CELL.v`, models with `specify` delays from the typical Liberty (`char/verilog.tcl`) |
+| `make block` | `build/block/central.odb`, `.def`, `.gds`, `.spef`, the pin access report and the timing report of each corner (OpenROAD, KLayout and OpenSTA; [doc/blocks.rst](doc/blocks.rst)) |
 | `make rules` | `build/rules/CELL.json`, the ring rule deck `rules/rings.drc` on every drawn cell ([doc/rings.rst](doc/rings.rst)) |
 | `make views` | copies the built LEF, CDL, Liberty and Verilog over `views/`, after a change to a cell |
 | `make signoff` | `signoff run signoff/tilco.toml` |
@@ -80,7 +87,7 @@ built, the run ends `SIGNOFF OPEN`, and every failing item stands in
 specification's part and is an exact copy of the locked file.
 
 For the two cells, `drc`, `abutment`, `lvs`, `pex`, `lef`, `original` and
-`rebuilt` pass. `signoff`'s LVS reduces `ptap1` and `ntap1` to wires, so it
+`rebuilt` pass, and `routed` passes for both in `blocks/central`. `signoff`'s LVS reduces `ptap1` and `ntap1` to wires, so it
 cannot show that the ring devices are drawn. The ring deck's `ring.match`
 stands in for that, and a row whose reason starts with 'tool:' says so.
 The planted fault `tests/faults/ring_contact.patch` removes one ring
@@ -136,6 +143,7 @@ of its output C-element and must make the first row fail.
 | [doc/cells/ldutlatch.rst](doc/cells/ldutlatch.rst) | the LDUT latch: reconstruction from Section 3.1 of the reference paper, readings and their pair tables, departures, node table, write check |
 | [doc/comparison.rst](doc/comparison.rst) | Tilco cells against the kit's, through the same benches |
 | [doc/hardening.rst](doc/hardening.rst) | upset injection: strike, hold states, search, pair strikes, critical charge tables and Qpair |
+| [doc/blocks.rst](doc/blocks.rst) | the central block: design, row filling, tracks, flow, pin access and timing |
 | [doc/rings.rst](doc/rings.rst) | the ring rule deck: rules, exit codes, report and test layouts |
 | [doc/design_review.rst](doc/design_review.rst) | findings of the design review and the tests that cover them |
 | [doc/ci_budget.rst](doc/ci_budget.rst) | measured stage and check times, and the projection for sixteen cells |
