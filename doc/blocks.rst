@@ -203,6 +203,12 @@ template crossings, so no cell needed a change.
      - 4, 4
      - 4, 4
 
+The library's own check of the LEF (``layout/pin_access.tcl``, run in
+``tests/pins.test``) finds two crossings for every signal pin, at
+y = 2.10 and 2.52 um upright, where a whole Via1 landing fits. The router
+kept both of them for every pin. For the C-element's B and the inverter's
+Y it found two more, at y = 1.68 and 2.94 um on the pin's Metal1 column.
+
 The C-element's A and Y and the inverter's A each have a third point
 between the two Metal1 lines of their landing (y = 2.31 um upright), half
 a pitch off the lines.
