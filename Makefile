@@ -9,7 +9,7 @@ CELLS := tilco_inv_2 tilco_celem2_1
 CONFIG := signoff/tilco.toml
 
 # Cells whose layout is not drawn yet: schematic and CDL only
-SCHEMATIC_CELLS := tilco_ldutlatch_1
+SCHEMATIC_CELLS := tilco_ldutlatch_1 tilco_dicelatch_1
 
 # Every tool call names the kit itself, because the shell may set another
 export PDK := ihp-sg13g2

@@ -232,7 +232,7 @@ proc compare::main {} {
 
     set corners [char::corners $limits]
     set qpair {}
-    foreach cell [list $kit tilco_celem2_1 tilco_ldutlatch_1] {
+    foreach cell [list $kit tilco_celem2_1 tilco_ldutlatch_1 tilco_dicelatch_1] {
         set tables {}
         foreach found $corners {
             set corner [dict get $found name]
