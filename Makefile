@@ -5,11 +5,15 @@ FLOW_HOME ?= /opt/orfs/flow
 KIT := $(PDK_ROOT)/ihp-sg13g2
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 BUILD := build
-CELLS := tilco_inv_2 tilco_celem2_1
+CELLS := tilco_inv_2 tilco_celem2_1 tilco_dicelatch_1
+
+# Cells with Liberty and Verilog views; the latches wait for the
+# characteriser's constraint tables
+CHARACTERISED := tilco_inv_2 tilco_celem2_1
 CONFIG := signoff/tilco.toml
 
 # Cells whose layout is not drawn yet: schematic and CDL only
-SCHEMATIC_CELLS := tilco_ldutlatch_1 tilco_dicelatch_1
+SCHEMATIC_CELLS := tilco_ldutlatch_1
 
 # Every tool call names the kit itself, because the shell may set another
 export PDK := ihp-sg13g2
@@ -20,7 +24,7 @@ GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/tilco_site.lef
 SPICE := $(CELLS:%=$(BUILD)/extracted/%.spice)
 LIBS := $(BUILD)/lib/tilco_typ_1p20V_25C.lib $(BUILD)/lib/tilco_slow_1p08V_125C.lib
-VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
+VERILOG := $(CHARACTERISED:%=$(BUILD)/verilog/%.v)
 
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
@@ -54,12 +58,13 @@ $(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds $(BUILD)/cdl/%.cdl
 	signoff extract $(CONFIG) $*
 
 # Both corners in one run, so that the tables share their sessions
-$(LIBS) &: $(SPICE) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).yaml) char/characterise.tcl \
+$(LIBS) &: $(CHARACTERISED:%=$(BUILD)/extracted/%.spice) \
+		$(foreach cell,$(CHARACTERISED),cells/$(cell)/$(cell).yaml) char/characterise.tcl \
 		$(wildcard inject/*.tcl) common/spec.tcl
-	tclsh char/characterise.tcl $(CELLS)
+	tclsh char/characterise.tcl $(CHARACTERISED)
 
 $(VERILOG) &: $(BUILD)/lib/tilco_typ_1p20V_25C.lib char/verilog.tcl common/spec.tcl
-	tclsh char/verilog.tcl $(BUILD)/lib/tilco_typ_1p20V_25C.lib $(BUILD)/verilog $(CELLS)
+	tclsh char/verilog.tcl $(BUILD)/lib/tilco_typ_1p20V_25C.lib $(BUILD)/verilog $(CHARACTERISED)
 
 # Central block: fixed placement, routing, merge and timing at both corners
 BLOCK := $(BUILD)/block

@@ -280,3 +280,60 @@ proc tilco::finish {dir} {
     puts -nonewline $handle $text
     close $handle
 }
+
+# Place named items of given widths side by side from x; returns a
+# dictionary of name to {left right}
+proc tilco::columns {x items} {
+    set placed {}
+    foreach {name width} $items {
+        dict set placed $name [list $x [expr {$x + $width}]]
+        set x [expr {$x + $width}]
+    }
+    return $placed
+}
+
+# Vertical Metal1 wire of the standard width centred on x
+proc tilco::m1v {x y1 y2} {
+    rect m1 [fmt [expr {$x - 0.08}]] [fmt [expr {min($y1, $y2)}]] \
+        [fmt [expr {$x + 0.08}]] [fmt [expr {max($y1, $y2)}]]
+}
+
+# Via1 on a vertical Metal1 column at (x, y): Metal1 0.21 by 0.29,
+# Metal2 0.29 by 0.20 (V1.c, V1.c1, M2.c, M2.c1)
+proc tilco::via {x y} {
+    rect m1 [fmt [expr {$x - 0.105}]] [fmt [expr {$y - 0.145}]] \
+        [fmt [expr {$x + 0.105}]] [fmt [expr {$y + 0.145}]]
+    rect m2 [fmt [expr {$x - 0.145}]] [fmt [expr {$y - 0.10}]] \
+        [fmt [expr {$x + 0.145}]] [fmt [expr {$y + 0.10}]]
+    rect m2c [fmt [expr {$x - 0.10}]] [fmt [expr {$y - 0.10}]] \
+        [fmt [expr {$x + 0.10}]] [fmt [expr {$y + 0.10}]]
+}
+
+# Horizontal Metal2 wire at y through vias at x1 and x2
+proc tilco::m2h {y x1 x2} {
+    rect m2 [fmt [expr {min($x1, $x2) - 0.145}]] [fmt [expr {$y - 0.10}]] \
+        [fmt [expr {max($x1, $x2) + 0.145}]] [fmt [expr {$y + 0.10}]]
+}
+
+# Rail source of the NMOS or PMOS row at x, strapped to its rail
+proc tilco::source {row x} {
+    if {$row eq "n"} {
+        cut ndc $x 0.86
+        m1v $x 0 0.99
+    } else {
+        cut_h pdc $x 3.90
+        cut pdc $x 4.24
+        m1v $x 3.82 $tilco::row
+    }
+}
+
+# Drain contacts of one row at x, under a Metal1 column over the strip
+proc tilco::drain {row x} {
+    if {$row eq "n"} {
+        foreach y {0.86 1.30} { cut ndc $x $y }
+        m1v $x 0.73 1.43
+    } else {
+        foreach y {3.56 3.90 4.24} { cut pdc $x $y }
+        m1v $x 3.43 4.37
+    }
+}

@@ -18,7 +18,7 @@ set scratch [file join $root build tests blocks]
 file delete -force $scratch
 file mkdir $scratch
 
-set lefs [list views/lef/tilco_inv_2.lef views/lef/tilco_celem2_1.lef]
+set lefs [list views/lef/tilco_inv_2.lef views/lef/tilco_celem2_1.lef views/lef/tilco_dicelatch_1.lef]
 set widths [rows::widths $lefs 480]
 
 proc fill {netlist sites} {
@@ -27,8 +27,8 @@ proc fill {netlist sites} {
 
 # Fixed placement
 test block-widths "cell widths come from the LEF in sites" -body {
-    list [dict get $widths tilco_inv_2] [dict get $widths tilco_celem2_1]
-} -result {4 11}
+    list [dict get $widths tilco_inv_2] [dict get $widths tilco_celem2_1] [dict get $widths tilco_dicelatch_1]
+} -result {4 11 38}
 
 test block-fill-exact "two rows of 15 sites are filled in the netlist's order" -body {
     fill exact.v 15
@@ -54,9 +54,9 @@ test block-netlist-missing "a missing netlist is refused, naming the file" -body
     fill nosuch.v 15
 } -returnCodes error -match glob -result "*nosuch.v: no such netlist"
 
-test block-central-fills "the central block's netlist fills four rows of 60 sites" -body {
+test block-central-fills "the central block's netlist fills five rows of 60 sites" -body {
     llength [rows::fill [rows::instances blocks/central/central.v] $widths 60]
-} -result 4
+} -result 5
 
 test block-central-fresh "the committed central netlist is the one its generator writes" -body {
     exec tclsh blocks/central/pipeline.tcl [file join $scratch central.v]
