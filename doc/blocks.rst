@@ -13,7 +13,10 @@ The design
 The block is a 16-stage Muller pipeline (``blocks/central/central.v``,
 written by ``blocks/central/pipeline.tcl``). Stage k is a
 ``tilco_celem2_1`` whose input A takes the request of stage k-1 and whose
-input B takes the acknowledge of stage k+1 through a ``tilco_inv_2``.
+input B takes the acknowledge of stage k+1 through a ``tilco_inv_2``. A
+last row holds a ``tilco_dicelatch_1`` that latches the join of the
+outgoing request and its acknowledge (a C-element) while the join of the
+incoming request and the first stage's output (a second C-element) is high.
 
 .. list-table::
    :header-rows: 1
@@ -33,12 +36,15 @@ input B takes the acknowledge of stage k+1 through a ``tilco_inv_2``.
    * - ``ack_in``
      - input
      - acknowledge from the receiver, inverted into stage 15
+   * - ``held``
+     - output
+     - the DICE latch's output
    * - ``VDD``, ``VSS``
      - supply
      - Metal4 stripes, pins on the die edge
 
-The block has 32 instances in 4 rows of 60 sites, a core of 28.80 by
-20.16 um in a die of 38.40 by 30.24 um.
+The block has 35 instances in 5 rows of 60 sites, a core of 28.80 by
+25.20 um in a die of 38.40 by 35.28 um.
 
 Rows and the NWell gap
 ----------------------
@@ -53,7 +59,8 @@ has fill cells, every row of a block must therefore be filled exactly.
 and puts them side by side, a row at a time, and it stops with an error
 when a row would run past its last site or a last row would end short. A
 stage (11 + 4 sites) fills a quarter of a 60-site row, so four stages
-make one row. The placement is fixed (``FIRM``), and no placer runs.
+make one row, and the latch (38 sites) with the two C-elements of its
+inputs makes the last. The placement is fixed (``FIRM``), and no placer runs.
 
 Tracks
 ------
@@ -150,21 +157,19 @@ with a message that names the file.
 Results
 -------
 
-The figures below come from ``make block`` in a clean clone of commit
-0661309.
+The figures below come from ``make block`` at commit 444b649.
 
-The detailed router finished with no violation. ``signoff run --only
-routed`` on the same build found both cells used as now drawn, LVS matched
-(288 devices) and the kit's KLayout DRC found no violation.
+The detailed router finished with no violation. ``signoff run`` on the same
+build found the three drawn cells used as now drawn, LVS matched (340
+devices) and the kit's KLayout DRC found no violation on the block.
 
 Pin access
 ~~~~~~~~~~
 
 A template crossing is a Metal2 column (x = 0.24 + 0.48 j) on a Metal1 line
 (y = 0.42 k), where a Via1 lands on the cell's pin. The router's log reports
-52 access points generated and 30 valid Via1 access points for the 4
-unique placements (each cell upright and flipped), with no pin left
-without one. The table lists the access points that the router kept in the
+128 access points generated, 73 valid Via1 and 13 valid planar access
+points for the 5 unique placements, with no pin left without one. The table lists the access points that the router kept in the
 database, in the frame of the placed cell, from
 ``build/block/central.pin_access.txt``. Every pin has at least two on
 template crossings, so no cell needed a change.
@@ -192,6 +197,21 @@ template crossings, so no cell needed a change.
      - upright, flipped
      - 3, 3
      - 2, 2
+   * - ``tilco_dicelatch_1``
+     - D
+     - upright
+     - 13
+     - 13
+   * - ``tilco_dicelatch_1``
+     - GATE
+     - upright
+     - 25
+     - 25
+   * - ``tilco_dicelatch_1``
+     - Q
+     - upright
+     - 5
+     - 5
    * - ``tilco_inv_2``
      - A
      - upright, flipped
@@ -209,7 +229,11 @@ y = 2.10 and 2.52 um upright, where a whole Via1 landing fits. The router
 kept both of them for every pin. For the C-element's B and the inverter's
 Y it found two more, at y = 1.68 and 2.94 um on the pin's Metal1 column.
 
-The C-element's A and Y and the inverter's A each have a third point
+The DICE latch's ``D`` and ``GATE`` pins take in the Metal2 tracks that join
+their nets inside the cell, so the router reaches them on Metal2 as well
+The latch stands in an upright row only; the report's flipped lines for it
+count upright points that also lie on the pin's mirror image, and are left
+out here. The C-element's A and Y and the inverter's A each have a third point
 between the two Metal1 lines of their landing (y = 2.31 um upright), half
 a pitch off the lines.
 
@@ -223,7 +247,8 @@ earlier one. The SDC breaks every loop at the inverters' A to Y arcs, so
 the request path from ``req_in`` through all 16 C-elements to ``req_out``
 is timed, and the acknowledge path is not. The bound of 10 ns between ports
 (``set_max_delay``) is only there to make the path a constrained one; the
-block has no specification of its own.
+block has no specification of its own. The DICE latch has no Liberty yet,
+so OpenSTA reads it as a black box and its paths are not timed.
 
 .. list-table::
    :header-rows: 1
@@ -234,19 +259,21 @@ block has no specification of its own.
      - per stage (ns)
    * - ``typ_1p20V_25C``
      - ``req_in`` to ``req_out``, falling
-     - 3.255
+     - 3.328
      - 0.20
    * - ``slow_1p08V_125C``
      - ``req_in`` to ``req_out``, falling
-     - 5.223
+     - 5.341
      - 0.33
 
 By hand, an inner stage drives the next C-element's A (5.0 fF), an
 inverter's A (6.3 fF) and wire, about 13 fF. In the typical Liberty the
 falling A to Y delay at 13 fF is 0.181 ns at an input slew of 0.019 ns
 and 0.205 ns at 0.097 ns, so at the path's slew of 0.079 ns it is
-0.199 ns. Sixteen stages give 3.19 ns, against 3.255 ns from OpenSTA with
-its 0.1 ns input slew into the first stage.
+0.199 ns. Sixteen stages give 3.19 ns, against 3.328 ns from OpenSTA. The
+difference is at the ends: the first stage also drives ``cg`` and the last
+drives ``cj`` and the output port, and the report gives 0.229 ns for each
+of the two.
 
 Running it
 ----------

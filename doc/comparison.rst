@@ -15,7 +15,7 @@ Inverter
 5 % of input capacitance. Delay, energy and leakage agree within 1 %.
 
 The table comes from ``char/characterise.tcl`` run on both extracted
-netlists by ``make compare`` at commit eda1048, at one point of the grid
+netlists by ``make compare`` at commit 444b649, at one point of the grid
 (input slew 0.0966 ns from 20 % to 80 %, load 0.078 pF). Energy is the
 rise plus fall energy drawn from the supply, less leakage and the load's
 C V^2, and the input capacitance is the mean of the rising and falling
@@ -27,32 +27,37 @@ DICE latch
 ----------
 
 ``tilco_dicelatch_1`` is compared with ``sg13g2_dlhq_1`` through the same
-node bench. Its layout is not drawn yet, so its figures come from its
-schematic, while the kit latch's come from its extracted netlist, and its
-area is not known. Both columns are from the ``make compare`` run at commit
-eda1048 (``doc/generated/``).
+node bench on both extracted netlists, from the ``make compare`` run at
+commit 444b649 (``doc/generated/``).
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - ``tilco_dicelatch_1`` (schematic)
+     - ``tilco_dicelatch_1``
      - ``sg13g2_dlhq_1``
    * - transistors
      - 24 devices, 28 gate fingers
      - 18
    * - area
-     - not drawn
+     - 91.93 um\ :sup:`2` (18.24 by 5.04 um)
      - 30.84 um\ :sup:`2` (8.16 by 3.78 um)
    * - least critical charge, ``typ_1p20V_25C``
-     - 245.8 fC at ``ckb0`` and ``ckb1``
+     - 252.5 fC at ``ckb0``
      - 17.1 fC at ``net9``, 17.2 fC at ``qint``
    * - least critical charge, ``slow_1p08V_125C``
-     - 149.2 fC at ``ckb1``
+     - 155.4 fC at ``ckb0``
      - 11.9 fC at ``net9`` and ``qint``
    * - storage nodes
      - none upset by 1 pC
      - ``qint`` upset at 17.2 fC
+
+The DICE latch takes three times the area of the kit latch. Of its
+18.24 um width, the two rings with their devices take 10.85 um and the
+clock inverters, whose three-finger PMOS set its least critical charge
+(``doc/cells/dicelatch.rst``), 3.36 um; the output inverter and the spacers
+that put the pins on tracks take the rest. Its delay and power are not compared yet,
+because the characteriser has no latch tables.
 
 Critical charge
 ---------------

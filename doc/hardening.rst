@@ -202,7 +202,7 @@ Results
 -------
 
 The tables below are the least critical charge of every net over its hold
-states, from the ``make compare`` run at commit eda1048, which ran the node
+states, from the ``make compare`` run at commit 444b649, which ran the node
 benches through ``signoff sim`` at both corners.
 
 ``tilco_celem2_1`` is weakest at ``yb`` and at the stack nodes ``n2`` and
@@ -218,15 +218,15 @@ in every state.
 
 .. include:: generated/sg13g2_dlhq_1_nodes.rst
 
-``tilco_dicelatch_1``, on its schematic, is weakest at its clock copies
-``ckb0`` and ``ckb1`` with the latch holding 0 and ``D`` high: 245.8 fC at
-``typ_1p20V_25C`` and 149.2 fC at ``slow_1p08V_125C``. Its four storage
-nodes and ``Q`` survive 1 pC in every state. Its ``[[spec]]`` row
-``dice_least_qcrit`` holds the least to at least 109.5 fC at both corners,
-the pair charge of ``typ_1p20V_25C``, the larger of the two, for the same
-reason as the LDUT latch's row: one strike of the charge that a pair strike
-deposits in each node must not upset a hardened latch. The circuit and its
-pair strikes are in ``doc/cells/dicelatch.rst``.
+``tilco_dicelatch_1`` is weakest at its clock copies ``ckb0`` and ``ckb1``
+with the latch holding 0 and ``D`` high: 252.5 fC at ``typ_1p20V_25C`` and
+155.4 fC at ``slow_1p08V_125C``, in the ``make compare`` run at commit
+444b649. Its four storage nodes and ``Q`` survive 1 pC in every state. Its
+``[[spec]]`` row ``dice_least_qcrit`` holds the least to at least 109.5 fC
+at both corners, the pair charge of ``typ_1p20V_25C``, the larger of the
+two, for the same reason as the LDUT latch's row: one strike of the charge
+that a pair strike deposits in each node must not upset a hardened latch.
+The circuit and its pair strikes are in ``doc/cells/dicelatch.rst``.
 
 .. include:: generated/tilco_dicelatch_1_nodes.rst
 
@@ -235,7 +235,7 @@ critical charge to at least 17.2 fC at both corners: the kit latch's least
 critical charge at ``qint`` at ``typ_1p20V_25C``, the larger of its two
 corners. The C-element meets it with 39.8 fC and 27.4 fC.
 
-.. list-table:: Pair charge, from ``inject/qpair.txt`` (``make compare`` at commit eda1048)
+.. list-table:: Pair charge, from ``inject/qpair.txt`` (``make compare`` at commit 444b649)
    :header-rows: 1
 
    * - corner

@@ -96,6 +96,10 @@ For ``tilco_celem2_1`` both rings run from 0.185 to 5.095 um with contacts
 in the inner corners, so the largest gap is the far bar,
 5.095 - 0.185 - 0.30 = 4.61 um. The deck reports 4.61 um for both rings
 (``tests/rings.test``). ``tilco_celem2_1`` declares no pair.
+``tilco_dicelatch_1`` declares all six pairs of its four nodes, and the
+deck measures 1.90 um for ``X0``, ``X1`` and for ``X2``, ``X3``, which is
+the transmission gate, its source, the gap and the next source and gate
+drawn between them (0.13 + 0.34 + 0.96 + 0.34 + 0.13 um).
 
 Test layouts
 ------------

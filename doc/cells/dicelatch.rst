@@ -8,9 +8,11 @@ gated by the node after it. A single struck node is driven back by its two
 unstruck neighbours, so no single strike on a storage node can flip the
 cell. Q follows D while ``GATE`` is high, like ``sg13g2_dlhq_1``.
 
-The cell exists as a schematic, a spec file and benches on the schematic.
-Its layout is not drawn yet, and ``signoff/pending`` holds every check that
-waits for it.
+The layout passes the kit's DRC and LVS, the abutment check and the ring
+deck inside ``make test``, and the cell is placed and routed in
+``blocks/central``. Its Liberty and Verilog views wait for the
+characteriser's setup, hold and pulse-width searches, and
+``signoff/pending`` says so.
 
 Ports
 -----
@@ -69,8 +71,10 @@ Circuit
 The cell has 24 devices (28 gate fingers), and ``X0 = X2 = D`` and ``X1 = X3 = not D``
 when it holds. Every length is 0.13 um. The two rings of each kind (``RN0``
 and ``RP0`` around the devices of ``X0`` and ``X1``, ``RN1`` and ``RP1``
-around those of ``X2`` and ``X3``) are named in the spec file for the layout,
-and their sizes in the schematic are placeholders until it exists.
+around those of ``X2`` and ``X3``) are ``ptap1`` and ``ntap1`` instances of
+the schematic. Their sizes there are not those of the drawn rings, which
+``signoff``'s LVS does not compare; the ring deck matches the rings by
+name and guarded nodes.
 
 The clock is inverted twice, once for each half of the cell, so that one
 strike on a clock copy can open only the two gates of its half. Any two of
@@ -91,18 +95,19 @@ PMOS of 3.36 um.
 Upset injection
 ---------------
 
-The node bench strikes every net but the supplies and inputs in the four
-hold states (stored value times ``D`` level). The table is from the
-``make compare`` run at commit eda1048, on the schematic.
+The node bench strikes every net but the supplies and inputs of the
+extracted netlist in the four hold states (stored value times ``D`` level).
+The table is from the ``make compare`` run at commit 444b649.
 
 .. include:: ../generated/tilco_dicelatch_1_nodes.rst
 
 The four storage nodes and ``Q`` survive 1 pC in every state. The least
 critical charge is at the clock copies ``ckb0`` and ``ckb1`` with the latch
-holding 0 and ``D`` high (245.8 fC at ``typ_1p20V_25C`` and 149.2 fC at
-``slow_1p08V_125C``), where a strike writes the opposite value into two
+holding 0 and ``D`` high, where a strike writes the opposite value into two
 neighbouring nodes. The row ``dice_least_qcrit`` holds it to at least
 109.5 fC, the pair charge Qpair of ``typ_1p20V_25C`` (``doc/hardening.rst``).
+On the schematic, at commit eda1048, the same nodes gave 245.8 fC and
+149.2 fC; the extracted wiring adds a few percent.
 
 Pairs
 -----
@@ -114,8 +119,9 @@ row of its own) strikes both nodes of each pair at Qpair, 109.5 fC at
 hold states. A pair counts as recovered only if it recovers in every state,
 and no pair does, at either corner. The table gives the hold states in
 which each pair recovers, from ``signoff sim`` runs of ``dice_pairs`` on the
-schematic of commit eda1048; "storing 1" means the two states with Q = 1.
-Both corners gave the same table.
+extracted netlist of commit 444b649; "storing 1" means the two states with
+Q = 1. Both corners gave the same table, and so did the schematic at commit
+eda1048.
 
 .. list-table::
    :header-rows: 1
@@ -160,6 +166,47 @@ double-node upsets.
 Layout
 ------
 
-The layout is not drawn yet. It must hold every NMOS and PMOS that drives a
-storage node inside its ring, and the drains of every declared pair at
-least 1.44 um apart (``doc/template.rst``), which the ring deck checks.
+The cell is 38 sites wide (18.24 by 5.04 um, 91.93 um\ :sup:`2`). From left
+to right it holds the output inverter, the two clock inverters with their
+three PMOS fingers each, the ring of ``X0`` and ``X1`` and the ring of ``X2``
+and ``X3``, which share a bar. The inverters drive no storage node and sit
+outside the rings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - how it is drawn
+   * - DICE and gate columns
+     - one column a node, NMOS ``Ni`` below PMOS ``Pi``, with their drains on
+       one Metal1 column from strip to strip; the two gates are separate poly
+       with their own pads
+   * - transmission gates
+     - beside each node column; the NMOS gates of a ring share a poly runner
+       under the NMOS strip (``GATE``), the PMOS gates of a ring share a poly
+       bridge across the PMOS pad zone (``ckb0`` or ``ckb1``), each with one
+       pad in the gap between the two halves of the ring
+   * - clock inverters
+     - one NMOS each on a runner, six PMOS fingers on one bridge, the pad of
+       both at the ``GATE`` pin
+   * - wiring
+     - Metal1 columns only; every horizontal join runs on a Metal2 track at
+       y = 0.84 to 4.20 um (0.42 um pitch), fourteen segments in all
+   * - pins
+     - ``D``, ``GATE`` and ``Q`` on Metal1 columns at x = 0.24 + 0.48 j, with
+       landings on lines 10, 5 to 6 and 5 to 6
+   * - rings
+     - template rings, 5.80 um and 4.98 um between corner contacts
+       (``build/rules/tilco_dicelatch_1.json``)
+
+The layout script (``cells/tilco_dicelatch_1/tilco_dicelatch_1.tcl``)
+lists the columns and their widths, and ``tilco::columns`` places them. The
+script widens three spacers so that the pin columns land on Metal2 tracks,
+which costs about 1.2 um of width. The Metal2 tracks were chosen so that no
+two nets share a track over the same stretch and no pad stub of one net
+meets the column of another; Magic's LEF writer makes the Metal2 of the
+``D`` and ``GATE`` nets part of their pins.
+
+The drains of every declared pair are at least 1.44 um apart; the ring
+deck measured 1.90 um for the neighbours across the gap of a ring, 2.80 um
+for ``X1`` and ``X2`` across the shared bar, and more for the rest.

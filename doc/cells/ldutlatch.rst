@@ -287,7 +287,7 @@ Critical charge of every node
 included, at both corners inside ``signoff run``, and its row
 ``ldut_least_qcrit`` holds the least critical charge to at least the pair
 charge at the typical corner (109.5 fC). The table below is from the
-``make compare`` run at commit eda1048, on the schematic.
+``make compare`` run at commit 444b649, on the schematic.
 
 .. include:: ../generated/tilco_ldutlatch_1_nodes.rst
 

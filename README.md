@@ -15,18 +15,18 @@ devices. The row template, its rule arithmetic and its ring rules are in
 | `tilco_inv_2` | inverter, drive 2 | A Y | none | none | 4 sites, 1.92 um | layout, LVS, LEF, Liberty, Verilog |
 | `tilco_celem2_1` | static two-input C-element | A B Y | Y, Yb | ptap1 and ntap1 around all 14 devices | 11 sites, 5.28 um | layout, LVS, LEF, Liberty, Verilog, node bench |
 | `tilco_ldutlatch_1` | double-node-upset-tolerant latch, 46 transistors | D GATE Q | S1 to S5, S1b, S2b, S4b | ptap1 and ntap1 around their drivers | not drawn | schematic, node and pair benches on the schematic |
-| `tilco_dicelatch_1` | DICE latch, 24 devices | D GATE Q | X0 to X3 | ptap1 and ntap1 rings for each half, named in the spec file | not drawn | schematic, node and pair benches on the schematic |
+| `tilco_dicelatch_1` | DICE latch, 24 devices | D GATE Q | X0 to X3 | a ptap1 and an ntap1 ring for each half | 38 sites, 18.24 um | layout, LVS, LEF, node bench; no Liberty yet |
 
 All cells use `VDD` and `VSS` on Metal1 rails centred on the bottom and top
 edges. Pins are on Metal1 and each holds a full Via1 landing on a crossing of
 a Metal1 track (y = 0.42 k) and a Metal2 track (x = 0.24 + 0.48 j). The site
 is `tilco_site`, 0.48 um by 5.04 um, SYMMETRY Y.
 
-`blocks/central`, a 16-stage Muller pipeline of both drawn cells, is placed
-and routed with OpenROAD on the library's own tracks
+`blocks/central`, a 16-stage Muller pipeline with a DICE latch, which uses
+every drawn cell, is placed and routed with OpenROAD on the library's own tracks
 (`views/openroad/tracks.tcl`); see [doc/blocks.rst](doc/blocks.rst). The
-rest of the library (the layouts of the LDUT and DICE latches, the clock
-gate, the clock multiplexer, drive-4 cells, ties, tap and fill) and the
+rest of the library (the LDUT latch's layout, the Liberty and Verilog of
+the latches, the clock gate, the clock multiplexer, drive-4 cells, ties, tap and fill) and the
 block `blocks/siso4` are not built yet. Each is a row of
 [signoff/pending](signoff/pending) with its reason.
 
@@ -87,8 +87,9 @@ built, the run ends `SIGNOFF OPEN`, and every failing item stands in
 `signoff/pending` with its reason. `signoff/tilco.limits.toml` is the
 specification's part and is an exact copy of the locked file.
 
-For the two cells, `drc`, `abutment`, `lvs`, `pex`, `lef`, `original` and
-`rebuilt` pass, and `routed` passes for both in `blocks/central`. `signoff`'s LVS reduces `ptap1` and `ntap1` to wires, so it
+For the three drawn cells, `drc`, `abutment`, `lvs`, `pex`, `lef`,
+`original` and `rebuilt` pass, and `routed` passes for all three in
+`blocks/central`. `signoff`'s LVS reduces `ptap1` and `ntap1` to wires, so it
 cannot show that the ring devices are drawn. The ring deck's `ring.match`
 stands in for that, and a row whose reason starts with 'tool:' says so.
 The planted fault `tests/faults/ring_contact.patch` removes one ring
@@ -100,7 +101,7 @@ contact of `tilco_celem2_1` and must make `make rules` fail on `ring.tie`.
 lies inside a closed ring of its tap kind, that each ring's own bars carry
 contacts strapped to the rail at most 6.0 um apart along the ring, that the
 rings match those of the spec file and the CDL, and that the drains of each
-declared pair are at least 1.44 um apart. Both drawn cells pass. The rules,
+declared pair are at least 1.44 um apart. All three drawn cells pass. The rules,
 the report and the test layouts are in [doc/rings.rst](doc/rings.rst).
 
 ## Liberty and Verilog
@@ -136,11 +137,11 @@ declared pairs in every hold state at both corners (row
 planted fault `tests/faults/ldut_feedback_cut.patch` cuts the feedback input
 of its output C-element and must make the first row fail.
 
-`tilco_dicelatch_1` exists as a schematic too, with its node bench inside
-`signoff run`. Its storage nodes survive 1 pC; its least critical charge is
-at its clock copies, 245.8 fC and 149.2 fC at the two corners (row
-`dice_least_qcrit`, at least 109.5 fC), and none of its six declared pairs
-recovers in every hold state, as a DICE is expected to fail
+`tilco_dicelatch_1` is drawn, and its node bench runs on its extracted
+netlist inside `signoff run`. Its storage nodes survive 1 pC; its least
+critical charge is at its clock copies, 252.5 fC and 155.4 fC at the two
+corners (row `dice_least_qcrit`, at least 109.5 fC), and none of its six
+declared pairs recovers in every hold state, as a DICE is expected to fail
 ([doc/cells/dicelatch.rst](doc/cells/dicelatch.rst)).
 
 ## Documents
@@ -148,7 +149,7 @@ recovers in every hold state, as a DICE is expected to fail
 | file | contents |
 |---|---|
 | [doc/template.rst](doc/template.rst) | row, tracks, wells, ties, rings, and the vertical budget of a ringed cell |
-| [doc/cells/dicelatch.rst](doc/cells/dicelatch.rst) | the DICE latch: circuit, sizes, clock split, node and pair strikes on the schematic |
+| [doc/cells/dicelatch.rst](doc/cells/dicelatch.rst) | the DICE latch: circuit, sizes, clock split, node and pair strikes, layout |
 | [doc/cells/ldutlatch.rst](doc/cells/ldutlatch.rst) | the LDUT latch: reconstruction from Section 3.1 of the reference paper, readings and their pair tables, departures, node table, write check |
 | [doc/comparison.rst](doc/comparison.rst) | Tilco cells against the kit's, through the same benches |
 | [doc/hardening.rst](doc/hardening.rst) | upset injection: strike, hold states, search, pair strikes, critical charge tables and Qpair |
