@@ -68,6 +68,14 @@ The central block (``make block``) was timed in a clean clone of commit
 KLayout merge and under a second for OpenSTA at both corners, about 4 s
 against the 5-minute line. ``routed`` inside ``signoff run`` took 6 s.
 
+With the DICE latch drawn and placed in the central block, a run of
+``bash .ci/run`` in a clean clone of commit 1202176 on all 8 cores took
+344 s: 127.9 s for the tcltest suites (163 cases in all stages), 10.9 s
+for ``make all`` with the block, 6.0 s for ``make rules`` on three cells
+and 198.7 s for ``signoff run``, of which ``spec`` took 185 s. The DICE
+latch's node bench took 39 s and 37 s at the two corners in ``signoff sim``
+runs at the same commit, about 125 ms a struck run for 26 devices.
+
 Check groups of ``signoff run``
 -------------------------------
 
