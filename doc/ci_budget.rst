@@ -70,11 +70,15 @@ against the 5-minute line. ``routed`` inside ``signoff run`` took 6 s.
 
 With the DICE latch drawn and placed in the central block, a run of
 ``bash .ci/run`` in a clean clone of commit 1202176 on all 8 cores took
-344 s: 127.9 s for the tcltest suites (163 cases in all stages), 10.9 s
+344 s: 127.9 s for the tcltest suites (160 cases), 10.9 s
 for ``make all`` with the block, 6.0 s for ``make rules`` on three cells
 and 198.7 s for ``signoff run``, of which ``spec`` took 185 s. The DICE
 latch's node bench took 39 s and 37 s at the two corners in ``signoff sim``
-runs at the same commit, about 125 ms a struck run for 26 devices.
+runs at the same commit, about 125 ms a struck run for 24 devices.
+Held to 2 cores with ``taskset -c 0,1``, a clean clone of commit 0265120
+took 474 s: 157.7 s for the tcltest suites, 8.9 s for ``make all``, 5.4 s
+for ``make rules`` and 301.5 s for ``signoff run``, of which ``spec`` took
+275 s.
 
 Check groups of ``signoff run``
 -------------------------------
