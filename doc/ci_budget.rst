@@ -74,7 +74,8 @@ With the DICE latch drawn and placed in the central block, a run of
 for ``make all`` with the block, 6.0 s for ``make rules`` on three cells
 and 198.7 s for ``signoff run``, of which ``spec`` took 185 s. The DICE
 latch's node bench took 39 s and 37 s at the two corners in ``signoff sim``
-runs at the same commit, about 125 ms a struck run for 24 devices.
+runs on the layout of commit 444b649, about 125 ms a struck run for 24
+devices.
 Held to 2 cores with ``taskset -c 0,1``, a clean clone of commit 0265120
 took 474 s: 157.7 s for the tcltest suites, 8.9 s for ``make all``, 5.4 s
 for ``make rules`` and 301.5 s for ``signoff run``, of which ``spec`` took
