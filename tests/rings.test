@@ -254,6 +254,7 @@ test rings-layer-missing "a missing layer fails" -body {
 # The library's first ringed cell, drawn from its script in a scratch tree
 test rings-celem "tilco_celem2_1 passes, its corner contacts 4.61 um apart" -body {
     set tree [file join $scratch tree]
+    file delete -force $tree
     file mkdir $tree
     foreach path {Makefile layout common cells} {
         file copy -force $path $tree
