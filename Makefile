@@ -18,6 +18,7 @@ SCHEMATIC_CELLS := tilco_ldutlatch_1
 # Every tool call names the kit itself, because the shell may set another
 export PDK := ihp-sg13g2
 export PDK_ROOT
+export FLOW_HOME
 
 CDL := $(CELLS:%=$(BUILD)/cdl/%.cdl) $(SCHEMATIC_CELLS:%=$(BUILD)/cdl/%.cdl)
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)

@@ -49,10 +49,9 @@ foreach {spacer name} {edge Q gap1 Cg gap2 D0} {
 set place [tilco::columns 0 $items]
 
 # Gap columns: the runner's riser and the bridge's pad of each ring
-set Ga [expr {[column D0] + 0.42}]
-set Gb [expr {[column D0] + 0.84}]
-set Ga2 [expr {[column D2] + 0.42}]
-set Gb2 [expr {[column D2] + 0.84}]
+set gaps [dict create \
+    Ga [expr {[column D0] + 0.42}] Gb [expr {[column D0] + 0.84}] \
+    Ga2 [expr {[column D2] + 0.42}] Gb2 [expr {[column D2] + 0.84}]]
 set Cg [column Cg]
 
 set sites [expr {int(ceil(([right barR] + 0.185) / 0.48 - 1e-6))}]
@@ -93,11 +92,11 @@ proc riser {x} {
         [tilco::fmt [expr {$x + 0.065}]] [tilco::fmt [expr {$tilco::npad_y + 0.15}]]
     tilco::pad n [tilco::fmt $x]
 }
-foreach {first last riser_x} [list C0a C1c $Cg T0 T1 $Ga T2 T3 $Ga2] {
+foreach {first last riser_x} [list C0a C1c $Cg T0 T1 [dict get $gaps Ga] T2 T3 [dict get $gaps Ga2]] {
     tilco::runner [tilco::fmt [left $first]] [tilco::fmt [right $last]]
     riser $riser_x
 }
-foreach {first last pad_x} [list C0a C1c $Cg T0 T1 $Gb T2 T3 $Gb2] {
+foreach {first last pad_x} [list C0a C1c $Cg T0 T1 [dict get $gaps Gb] T2 T3 [dict get $gaps Gb2]] {
     tilco::bridge p [tilco::fmt [left $first]] [tilco::fmt [right $last]]
     tilco::pad p [tilco::fmt $pad_x]
 }
@@ -110,11 +109,7 @@ foreach name {QI A0 A1 DI A2 A3} {
 }
 
 # Sources strapped to the rails
-foreach name {Si S0 S1 S2 S3} {
-    tilco::source n [column $name]
-    tilco::source p [column $name]
-}
-foreach name {Sp1 Sp3} {
+foreach name {Si Sp1 Sp3 S0 S1 S2 S3} {
     tilco::source n [column $name]
     tilco::source p [column $name]
 }
@@ -139,7 +134,8 @@ foreach name {QI DI} {
 tilco::m1v $Cg $tilco::npad_y $tilco::ppad_y
 
 # Metal2 tracks: net, track y, then the points in order; a point is a
-# column, a gap column, or a pad stub (N or P side of a DICE gate column)
+# diffusion column, a gate column (QI, DI, Cg), a gap column, or the pad
+# of one row of a DICE gate column (A0.n is the NMOS pad of A0)
 set tracks {
     ckb1 0.84 {K1 Gb2}
     X1 1.26 {QI A0.n X1}
@@ -157,45 +153,41 @@ set tracks {
     X2 4.20 {X2 A3.p}
 }
 
-proc point_x {point} {
-    set name [lindex [split $point .] 0]
-    if {[info exists ::$name]} {
-        return [set ::$name]
-    }
-    return [column $name]
-}
-
+# Vias and Metal2, with the track heights that each point reaches
+set reach {}
 foreach {net y points} $tracks {
     set xs {}
     foreach point $points {
-        set x [point_x $point]
+        set name [lindex [split $point .] 0]
+        set x [expr {[dict exists $gaps $name] ? [dict get $gaps $name] : [column $name]}]
         lappend xs $x
         tilco::via $x $y
-
-        # Stub from a pad to its via: NMOS pads reach down or up, PMOS
-        # pads up or down, from the pad's own Metal1
-        if {[string match *.n $point]} {
-            tilco::m1v $x $tilco::npad_y $y
-
-            # A via on the pad itself needs more Metal1 for its area (M1.d)
-            if {abs($y - $tilco::npad_y) < 0.05} {
-                tilco::rect m1 [tilco::fmt [expr {$x - 0.13}]] 1.50 [tilco::fmt [expr {$x + 0.13}]] 1.85
-            }
-        } elseif {[string match *.p $point]} {
-            tilco::m1v $x $tilco::ppad_y $y
-        } elseif {$point in {QI DI Cg}} {
-            tilco::m1v $x [expr {$y < $tilco::npad_y ? $tilco::npad_y : $tilco::ppad_y}] $y
-        }
+        dict lappend reach $point $y
     }
     tilco::m2h $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
 }
 
-# Gap columns join their pad and vias
-tilco::m1v $Ga $tilco::npad_y 2.94
-tilco::m1v $Ga2 $tilco::npad_y 2.94
-tilco::m1v $Gb $tilco::ppad_y 3.78
-tilco::m1v $Gb2 $tilco::ppad_y 0.84
-tilco::m1v [column K1] 0.695 4.37
+# Metal1 from each pad to the vias of its point; the riser pads of the
+# gap columns are NMOS pads and their bridge pads PMOS pads
+dict for {point heights} $reach {
+    set name [lindex [split $point .] 0]
+    if {[string match *.n $point] || $name in {Ga Ga2}} {
+        set pad $tilco::npad_y
+    } elseif {[string match *.p $point] || $name in {Gb Gb2}} {
+        set pad $tilco::ppad_y
+    } elseif {$name in {QI DI Cg}} {
+        set pad [expr {[tcl::mathfunc::min {*}$heights] < $tilco::npad_y ? $tilco::npad_y : $tilco::ppad_y}]
+    } else {
+        continue
+    }
+    set x [expr {[dict exists $gaps $name] ? [dict get $gaps $name] : [column $name]}]
+    tilco::m1v $x [tcl::mathfunc::min $pad {*}$heights] [tcl::mathfunc::max $pad {*}$heights]
+
+    # A via on an NMOS pad alone needs more Metal1 for its area (M1.d)
+    if {[string match *.n $point] && [tcl::mathfunc::max {*}[lmap y $heights {expr {abs($y - $pad)}}]] < 0.05} {
+        tilco::rect m1 [tilco::fmt [expr {$x - 0.13}]] 1.50 [tilco::fmt [expr {$x + 0.13}]] 1.85
+    }
+}
 
 # Storage node labels
 foreach name {X0 X1 X2 X3} {
