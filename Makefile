@@ -29,9 +29,9 @@ VERILOG := $(CHARACTERISED:%=$(BUILD)/verilog/%.v)
 
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
-.PHONY: all cdl gds lef extract lib verilog views rules block signoff test tests compare clean
+.PHONY: all cdl gds lef extract lib verilog tracks views rules block signoff test suites compare clean
 
-all: cdl gds lef lib verilog block
+all: cdl gds lef lib verilog tracks block
 
 cdl: $(CDL)
 gds: $(GDS)
@@ -39,6 +39,7 @@ lef: $(LEF)
 extract: $(SPICE)
 lib: $(LIBS)
 verilog: $(VERILOG)
+tracks: $(BUILD)/openroad/tracks.tcl
 
 # Sources are found by wildcard, so that a missing one reaches the script,
 # which names it
@@ -46,14 +47,18 @@ $(BUILD)/cdl/%.cdl: $$(wildcard cells/$$*/$$*.sch cells/$$*/$$*.sym cells/$$*/$$
 		layout/netlist.tcl common/spec.tcl
 	tclsh layout/netlist.tcl $* $(BUILD)
 
-$(BUILD)/gds/%.gds $(BUILD)/lef/%.lef &: $$(wildcard cells/$$*/$$*.tcl) layout/template.tcl layout/build.tcl
+$(BUILD)/gds/%.gds $(BUILD)/lef/%.lef &: $$(wildcard cells/$$*/$$*.tcl) layout/template.tcl layout/build.tcl \
+		common/row.tcl common/row.txt
 	@mkdir -p $(BUILD)/log
 	TILCO_CELL=$* TILCO_BUILD=$(BUILD) magic -dnull -noconsole -rcfile $(MAGICRC) \
 		layout/build.tcl > $(BUILD)/log/$*.magic.log
 	@tail -n 1 $(BUILD)/log/$*.magic.log
 
-$(BUILD)/lef/tilco_site.lef: layout/site.tcl layout/template.tcl
+$(BUILD)/lef/tilco_site.lef: layout/site.tcl layout/template.tcl common/row.tcl common/row.txt
 	tclsh layout/site.tcl $@
+
+$(BUILD)/openroad/tracks.tcl: layout/tracks.tcl common/row.tcl common/row.txt
+	tclsh layout/tracks.tcl $@ $(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 
 $(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds $(BUILD)/cdl/%.cdl
 	signoff extract $(CONFIG) $*
@@ -61,10 +66,10 @@ $(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds $(BUILD)/cdl/%.cdl
 # Both corners in one run, so that the tables share their sessions
 $(LIBS) &: $(CHARACTERISED:%=$(BUILD)/extracted/%.spice) \
 		$(foreach cell,$(CHARACTERISED),cells/$(cell)/$(cell).yaml) char/characterise.tcl \
-		$(wildcard inject/*.tcl) common/spec.tcl
+		$(wildcard common/*.tcl) signoff/tilco.limits.toml
 	tclsh char/characterise.tcl $(CHARACTERISED)
 
-$(VERILOG) &: $(BUILD)/lib/tilco_typ_1p20V_25C.lib char/verilog.tcl common/spec.tcl
+$(VERILOG) &: $(BUILD)/lib/tilco_typ_1p20V_25C.lib char/verilog.tcl common/spec.tcl common/pool.tcl
 	tclsh char/verilog.tcl $(BUILD)/lib/tilco_typ_1p20V_25C.lib $(BUILD)/verilog $(CHARACTERISED)
 
 # Central block: fixed placement, routing, merge and timing at both corners
@@ -77,11 +82,11 @@ blocks/central/central.v: blocks/central/pipeline.tcl
 
 $(BLOCK)/central.odb $(BLOCK)/central.def $(BLOCK)/central.v $(BLOCK)/central.spef &: \
 		blocks/central/central.v blocks/central/central.sdc blocks/central/config.tcl \
-		$(wildcard blocks/flow/*.tcl) layout/pin_access.tcl views/openroad/tracks.tcl \
+		$(wildcard blocks/flow/*.tcl) layout/pin_access.tcl $(BUILD)/openroad/tracks.tcl common/row.txt \
 		$(LEF) $(BUILD)/lib/tilco_typ_1p20V_25C.lib
 	@mkdir -p $(BLOCK)
 	BLOCK_DIR=blocks/central BLOCK_BUILD=$(BLOCK) BLOCK_LEFS="$(CELLS:%=$(BUILD)/lef/%.lef)" \
-		BLOCK_LIB=$(BUILD)/lib/tilco_typ_1p20V_25C.lib \
+		BLOCK_LIB=$(BUILD)/lib/tilco_typ_1p20V_25C.lib BLOCK_TRACKS=$(BUILD)/openroad/tracks.tcl \
 		openroad -no_init -exit blocks/flow/run.tcl > $(BLOCK)/central.flow.log 2>&1 \
 		|| { tail -n 20 $(BLOCK)/central.flow.log; exit 1; }
 	@grep -E '^(== step|pin access)' $(BLOCK)/central.flow.log
@@ -99,7 +104,7 @@ $(BLOCK)/central.%.sta.txt: $(BLOCK)/central.v $(BLOCK)/central.spef $(BUILD)/li
 	@grep -E 'slack|data arrival' $@
 
 # Ring rule deck on every drawn cell; a report is kept for a cell that fails
-rules: $(GDS) $(CDL)
+rules: $(GDS) $(CDL) common/row.txt
 	@mkdir -p $(BUILD)/rules
 	@status=0; for cell in $(CELLS); do \
 		klayout -b -r rules/rings.drc -rd gds=$(BUILD)/gds/$$cell.gds \
@@ -109,22 +114,24 @@ rules: $(GDS) $(CDL)
 
 # Copy the built abstracts, netlists, Liberty and models over the committed
 # views
-views: cdl lef lib verilog
+views: cdl lef lib verilog tracks
 	cp $(CDL) views/cdl/
 	cp $(LEF) views/lef/
 	mkdir -p views/lib views/verilog
 	cp $(LIBS) views/lib/
 	cp $(VERILOG) views/verilog/
+	cp $(BUILD)/openroad/tracks.tcl views/openroad/
 
 # Kit latch through the node bench, the pair charge and the node tables;
 # not part of CI
 compare: all
+	tclsh char/compare.tcl
 	tclsh inject/compare.tcl
 
 signoff: all
 	signoff run $(CONFIG)
 
-tests:
+suites:
 	tclsh tests/all.tcl
 
 # Suites, rebuild and sign-off, each timed, with one summary line

@@ -1,11 +1,11 @@
 # Liberty characterisation
 
 set char_dir [file dirname [file normalize [info script]]]
-source [file join $char_dir .. inject bench.tcl]
+foreach part {spec netlist spice pool corners} {
+    source [file join $char_dir .. common $part.tcl]
+}
 
 namespace eval char {
-    variable limits signoff/tilco.limits.toml
-
     # Library thresholds, as in the kit's Liberty
     variable delay_share 0.5
     variable slew_low 0.2
@@ -18,48 +18,6 @@ namespace eval char {
 
     # Input slew and load of the pin capacitance point, as grid indices
     variable capacitance_point {1 0}
-}
-
-# Corners of the limits file: name, process, supply and temperature
-proc char::corners {path} {
-    if {![file readable $path]} {
-        error "no limits file $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    set result {}
-    foreach match [regexp -all -inline -indices {\[\[corner\]\]} $text] {
-        set block [string range $text [lindex $match 1]+1 end]
-        set next [string first "\[" $block]
-        if {$next >= 0} {
-            set block [string range $block 0 $next-1]
-        }
-        set values {}
-        foreach key {name process vdd temp} {
-            if {![regexp "(?n)^$key\\s*=\\s*\"?(\[^\"\\s\]+)\"?" $block -> value]} {
-                error "$path: a corner without $key"
-            }
-            dict set values $key $value
-        }
-        lappend result $values
-    }
-    if {![llength $result]} {
-        error "$path: no corner"
-    }
-    return $result
-}
-
-# Model header of a corner for the decks
-proc char::header {corner dir} {
-    global env
-    set process [dict get {tt mos_tt ss mos_ss ff mos_ff sf mos_sf fs mos_fs} [dict get $corner process]]
-    set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib]
-    set path [file join $dir header.spice]
-    set handle [open $path w]
-    puts $handle ".lib $models $process\n.temp [dict get $corner temp]"
-    close $handle
-    return $path
 }
 
 # Slew and load grids of the kit's inverter of the same drive, from the
@@ -159,10 +117,7 @@ proc char::arc_deck {context arc path} {
         lappend lines [format "vin_%s %s 0 PWL(0 %g 0.1n %g 0.15n %g)" $side $side \
             [expr {$before * $vdd}] [expr {$before * $vdd}] [expr {$level * $vdd}]]
     }
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    puts $handle ".end"
-    close $handle
+    spice::write $path $lines
 }
 
 # Output within 2 % of the supply of the rail that its edge ends at
@@ -343,10 +298,7 @@ proc char::leakage {context spec folder} {
         lappend lines "vin_$pin $pin 0 PWL(0 {pre_[string tolower $pin]*$vdd} 1n {pre_[string tolower $pin]*$vdd} 1.05n {lev_[string tolower $pin]*$vdd})"
     }
     lappend lines ".param [join $parameters]"
-    set handle [open $deck w]
-    puts $handle [join $lines \n]
-    puts $handle ".end"
-    close $handle
+    spice::write $deck $lines
     if {[catch {spice::start $folder $deck} session]} {
         error "$cell: table leakage, before the first state: $session"
     }
@@ -418,7 +370,7 @@ proc char::cell {cell corner build {spec_path ""}} {
     file delete -force $folder
     file mkdir $folder
     set context [dict create cell $cell corner [dict get $corner name] vdd [dict get $corner vdd] \
-        header [header $corner $folder] netlist_path $netlist_path ports [dict get $netlist ports] \
+        header [corners::header $corner $folder] netlist_path $netlist_path ports [dict get $netlist ports] \
         output [lindex [dict get $spec outputs] 0]]
     foreach pin [concat [dict get $spec inputs] [dict get $spec outputs]] {
         if {$pin ni [dict get $netlist ports]} {
@@ -435,7 +387,7 @@ proc char::cell {cell corner build {spec_path ""}} {
         lappend tasks [list char::arc_tables $context $arc $slews $loads [file join $folder arc[incr index]]]
     }
     lappend tasks [list char::leakage $context $spec [file join $folder leakage]]
-    set outcomes [pool::run $tasks [bench::cores]]
+    set outcomes [pool::run $tasks [pool::cores]]
 
     # Arcs that differ only in their side states keep the slowest
     set groups {}
@@ -588,7 +540,6 @@ proc char::liberty {corner cells path} {
 }
 
 proc char::main {arguments} {
-    variable limits
     set build build
     set cells {}
     foreach argument $arguments {
@@ -601,7 +552,7 @@ proc char::main {arguments} {
     if {![llength $cells]} {
         error "usage: tclsh char/characterise.tcl ?-build=DIR? CELL ..."
     }
-    foreach corner [corners $limits] {
+    foreach corner [corners::read] {
         set started [clock milliseconds]
         set data [lmap cell $cells {cell $cell $corner $build}]
         liberty $corner $data [file join $build lib tilco_[dict get $corner name].lib]
@@ -610,4 +561,4 @@ proc char::main {arguments} {
     }
 }
 
-bench::as_script [info script] {char::main $argv}
+pool::as_script [info script] {char::main $argv}

@@ -1,7 +1,9 @@
 # Verilog models from the typical Liberty
 
 set char_dir [file dirname [file normalize [info script]]]
-source [file join $char_dir .. common spec.tcl]
+foreach part {spec pool} {
+    source [file join $char_dir .. common $part.tcl]
+}
 
 namespace eval verilog {
     # Table point whose delay each specify path takes, as grid indices of
@@ -117,9 +119,4 @@ proc verilog::main {arguments} {
     }
 }
 
-if {[file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {verilog::main $argv} message]} {
-        puts stderr "error: $message"
-        exit 1
-    }
-}
+pool::as_script [info script] {verilog::main $argv}

@@ -5,10 +5,16 @@ The plan of the library was read three times before any cell was drawn: in
 ordinary operation, at limits and mode changes, and against the CI budget.
 A second reading added four cases (S1 to S4), and a reading of the changed
 plan added R14 to R18. The LDUT latch study (``doc/cells/ldutlatch.rst``)
-added L1 to L5. Each finding below has its
-fix and the test or run that covers it. "Pending" means that the test
-belongs to a part that is not built yet and that ``signoff/pending`` holds
-its row.
+added L1 to L5. The third and fourth readings of the plan, after the DICE
+latch and the LDUT study had landed, added R19 to R29 and S5. R23 and R24
+came from a probe outside the project, which ran the toggle bench and the
+setup search on the extracted DICE latch and ``sg13g2_dlhq_1``, and the
+findings of the fourth reading were worked by hand, not simulated. Each
+finding below has its fix and the test or run that covers it. "Pending"
+means that the test belongs to a part that is not built yet and that
+``signoff/pending`` holds its row. Every row from R19 on is pending until
+its part (latch characterisation, the LDUT write path, the toggle bench,
+the datasheets or the clock gate) is built.
 
 .. list-table::
    :header-rows: 1
@@ -241,3 +247,152 @@ its row.
      - None yet; the sizes stay open until the characteriser measures the
        setup time.
      - pending: ``ldut:setup``
+   * - R19
+     - All ten pairs of S1 to S5 are declared, but the hold gate TG4 joins S3
+       and S4 through one channel. Their diffusions are one gate length
+       (0.13 um) apart, so ``pair.space`` fails on <S3, S4> in any placement.
+     - high
+     - No transistor may have its source on one node of a declared pair and
+       its drain on the other. S3 is held from S4 by a gate whose output
+       alone is on S3 (a clocked inverter from ``S4b``, for example), and the
+       pair benches are run again before the layout is drawn.
+     - pending: ``ldut_pairs`` on the schematic after the change;
+       ``pair.space`` on the drawn LDUT latch
+   * - R20
+     - With the faster LDUT write path (net X, 52 transistors), the setup
+       time at the slow corner is 189 ps against 266 ps from D to Q. After a
+       write at the Liberty setup, X holds the old Q in hold while S1 and S2
+       hold the new value, so a strike at the closing edge can decide the
+       stored value. In a probe at the slow corner with rising D, 59 of 80
+       strikes at Qpair undid a write made at the functional setup, and all
+       strikes recovered only from a lead of 328 ps.
+     - high
+     - The Liberty setup stays functional, because ``signoff`` checks the
+       cell at it and 30 % short of it. A hardened setup, the least lead at
+       which every strike at the closing edge recovers, is given for each
+       corner and D edge in the spec file and on the datasheet.
+       ``make compare`` finds it by bisection, and a ``CELL_edge`` bench in
+       ``signoff run`` checks that every strike recovers at that lead and at
+       least one fails at 0.9 times it. The toggle bench moves D a quarter
+       period ahead, so that its rate respects the hardened setup.
+     - pending: ``CELL_edge`` for both latches at both corners; the hardened
+       setup in ``doc/comparison.rst``
+   * - R21
+     - Datasheets built from the specification's table and the injection
+       tables would find no inputs, because ``signoff run`` empties its
+       folder first, and ``[[rebuilt]]`` could not compare a page that
+       ``make`` builds.
+     - medium
+     - Pages are built from committed files only: the Liberty, the spec files
+       and ``doc/figures.csv``, which ``make figures`` writes from a named
+       run. ``[[rebuilt]]`` lists the pages, and ``make test`` fails when a
+       figure of a run differs from ``doc/figures.csv`` by more than the
+       resolution of its search.
+     - pending: ``[[rebuilt]]`` on ``doc/datasheets/``; a tcltest with a
+       changed figure in a copy
+   * - R22
+     - A toggle bisection of 10 steps with one run a strike (about 35
+       strikes for the LDUT latch, both bounds, two corners) adds about 7
+       minutes on 2 cores, which passes the 60-minute line once the rest of
+       the core is in.
+     - medium
+     - One transient a period runs one cycle a strike, and the hold phase is
+       searched on a logarithmic scale from 0.15 ns to 3 ns in 8 steps (the
+       first lower bound of 0.6 ns was wrong, see R24). The budget is redone
+       from a timed run before the bench enters CI.
+     - pending: time of the ``toggle`` bench in ``doc/ci_budget.rst``
+   * - S5
+     - Suspected but not shown (S1 of the third reading): a strike on the
+       clock gate's copy of GATE while CLK is high may leave GCLK near
+       mid-rail instead of glitching it.
+     - open
+     - None yet. The clock gate's node bench already fails an output that
+       crosses half the supply when the inputs do not call for it, and a
+       level held near mid-rail is checked when the clock gate is drawn.
+     - pending: ``tilco_icg_1_nodes`` in the CLK-high states
+   * - R23
+     - A setup time judged only at the end of a long hold is the metastable
+       point. With D exactly there, the DICE latch needed a 1.31 ns period at
+       the slow corner against 0.61 ns with D a quarter period ahead. A design
+       at zero setup slack would get a slowly resolving latch, and a toggle
+       bench that moves D at the setup time would measure resolution time.
+     - high
+     - The setup is the lead at which the arrival of Q, counted from the D
+       edge, is 10 % later than with D far ahead, with every storage node
+       still right at the end of hold. The probe found these figures 7 to
+       18 ps above the metastable point on both extracted latches, and the
+       latch failed to capture at 0.7 times each. A first fix (every node
+       settled 300 ps after the edge) was dropped before it was used,
+       because the LDUT module settles late and the figure could then lie
+       more than 30 % above the functional limit, where ``signoff`` expects
+       the cell to fail. The toggle bench moves D a quarter period before the
+       closing edge.
+     - pending: setup searches on ``sg13g2_dlhq_1`` in ``make compare``
+       against its Liberty; the linear-sweep second opinion
+   * - R24
+     - The plan put the hardened toggle rate at about 500 to 700 MHz at most,
+       because of the strike's 200 ps tail, and the search's lower bound at a
+       0.6 ns hold phase. The DICE latch, with every net struck at Qpair, passed at
+       1.22 GHz at the typical corner (a 0.41 ns hold phase) and 0.96 GHz at
+       the slow corner, so the bench would have printed only a lower bound.
+     - medium
+     - The lower bound is a 0.15 ns hold phase, and the plan gives the
+       measured rates in place of the estimate.
+     - pending: ``toggle`` on the DICE latch at both corners
+   * - R25
+     - When D moves a quarter period before each closing edge, D equals the
+       stored value through every hold phase, so no strike meets D opposite
+       the stored value. That is the state in which a clock-node strike
+       writes the cell (R5), the state of the DICE latch's least critical
+       charge (clock copies, 155.4 fC slow) and the master latch's normal
+       state in ``blocks/siso4``, so the rate would be optimistic.
+     - high
+     - Each strike lands in four cycles: both stored values, with D held and
+       with D moved to the other level one hold time after the closing edge.
+     - pending: ``toggle`` on both latches; a tcltest in which a latch whose
+       clock strike writes D only when D is opposite fails the bench
+   * - R26
+     - The LDUT toggle bench has about 40 strikes, so its whole-set
+       transients cost about 4.6 times the 250 core-seconds of the DICE
+       latch, and the edge check runs at the stated lead and at 0.9 times it
+       for two D edges. With the node benches and characterisation of the
+       whole library, the run passes 60 minutes on 2 cores.
+     - high
+     - The whole strike set runs only at the bounds and at the final period,
+       and the steps between run only the strikes that failed last. The
+       central cells come to about 30 minutes on 2 cores. The budget of the
+       whole library is redone from timed runs before the core cells are
+       drawn, and the ``ci:*`` rows stay pending until it fits.
+     - pending: stage times in ``doc/ci_budget.rst`` with the run that made
+       them
+   * - R27
+     - The toggle and edge benches need the critical charges and recovered
+       pairs of the same run's node bench, but ``signoff`` empties its folder
+       and runs benches side by side, so they would start with no table or
+       read one from another netlist.
+     - medium
+     - Toggle and edge run inside the ``CELL_nodes`` command after its table
+       is written, and the pair strikes are run again there. ``ldut_pairs``
+       stays separate for the feedback-cut fault.
+     - pending: ``signoff run`` on a clean build; a tcltest in which the
+       toggle step fails on a missing node table
+   * - R28
+     - ``make`` wrote the datasheet pages in place. After a change to the
+       Liberty without ``make datasheets``, CI would rewrite the page and
+       ``[[rebuilt]]`` would compare it with itself.
+     - medium
+     - Pages are built into ``build/datasheets/`` and copied to
+       ``doc/datasheets/`` by ``make views``, and ``[[rebuilt]]`` compares
+       the two.
+     - pending: ``[[rebuilt]]`` on ``doc/datasheets/*.rst``; a tcltest with a
+       changed Liberty value in a copy
+   * - R29
+     - The node bench judges recovery about 4 ns after the strike, but the
+       toggle search ended at a 3 ns hold phase. A node restored in 3.5 ns
+       (a slow, weak module inverter at the slow corner) would pass the node
+       bench and fail every period, and the bench would print an error
+       instead of a rate.
+     - low
+     - The upper bound is a 4.5 ns hold phase, longer than the settle time
+       of the node bench.
+     - pending: the ``toggle`` bounds tests

@@ -169,7 +169,7 @@ its environment.
        ``tilco_ldutlatch_1`` through ``signoff sim``, and Qpair
      - ``inject/qpair.txt`` and ``doc/generated/``
 
-To debug one cell outside ``signoff``, run the script directly with
+To debug one cell outside ``signoff``, you can run the script directly with
 ``-netlist``, ``-header``, ``-dir`` and ``-vdd``, and narrow it with
 ``-nodes``. ``-every-state`` bisects every failing state, which Qpair
 needs. ``-jobs`` sets how many ngspice processes run at once. The default

@@ -8,7 +8,7 @@ nets with the kit's layers, and finds every storage node by its Metal1
 label. ``make rules`` runs it on every drawn cell and writes
 ``build/rules/CELL.json``. ``make test`` runs it after the build.
 
-To run it on one cell by hand::
+You can run it on one cell by hand::
 
     klayout -b -r rules/rings.drc -rd gds=build/gds/tilco_celem2_1.gds \
         -rd spec=cells/tilco_celem2_1/tilco_celem2_1.yaml \

@@ -1,10 +1,10 @@
 # Upset injection bench core
 
 set inject_dir [file dirname [file normalize [info script]]]
-source [file join $inject_dir .. common spec.tcl]
-source [file join $inject_dir netlist.tcl]
+foreach part {spec netlist spice pool} {
+    source [file join $inject_dir .. common $part.tcl]
+}
 source [file join $inject_dir states.tcl]
-source [file join $inject_dir spice.tcl]
 source [file join $inject_dir search.tcl]
 
 namespace eval bench {
@@ -82,11 +82,11 @@ proc bench::options {script arguments} {
     }
     if {[dict get $options spec] eq ""} {
         set own cells/$cell/$cell.yaml
-        set kit [file join $inject_dir kit $cell.yaml]
+        set kit [file join $inject_dir .. common kit $cell.yaml]
         dict set options spec [expr {[file exists $own] ? $own : $kit}]
     }
     if {[dict get $options jobs] eq ""} {
-        dict set options jobs [expr {[info exists env(TILCO_JOBS)] ? $env(TILCO_JOBS) : [cores]}]
+        dict set options jobs [expr {[info exists env(TILCO_JOBS)] ? $env(TILCO_JOBS) : [pool::cores]}]
     }
     if {![string is integer -strict [dict get $options jobs]] || [dict get $options jobs] < 1} {
         error "$cell: jobs '[dict get $options jobs]' is not a count"
@@ -97,13 +97,6 @@ proc bench::options {script arguments} {
     dict set options dir [file normalize [dict get $options dir]]
     dict set options header [file normalize [dict get $options header]]
     return $options
-}
-
-proc bench::cores {} {
-    if {[catch {exec nproc} count]} {
-        return 2
-    }
-    return $count
 }
 
 # Read the spec file and netlist, and write the exposed netlist
@@ -177,13 +170,6 @@ proc bench::preamble {context title} {
     return $lines
 }
 
-proc bench::write {path lines} {
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    puts $handle ".end"
-    close $handle
-}
-
 # Control deck of one state: write phase through ramps, then hold
 proc bench::control_deck {context state path} {
     set lines [preamble $context "control run of [dict get $context cell], state [dict get $state name]"]
@@ -195,7 +181,7 @@ proc bench::control_deck {context state path} {
         }
         lappend lines "vin_$port $port 0 PWL([join $points])"
     }
-    write $path $lines
+    spice::write $path $lines
 }
 
 # Hold end of a control run, in ns
@@ -339,7 +325,7 @@ proc bench::struck_deck {context targets path} {
         lappend conditions "v($net)={ic[incr index]}"
     }
     lappend lines ".ic [join $conditions]"
-    write $path $lines
+    spice::write $path $lines
 }
 
 # A session on a struck deck, and the state it was last set to
@@ -478,76 +464,4 @@ proc bench::closing {started} {
     variable runs
     puts "struck_runs = $runs"
     puts [format "bench_seconds = %.1f" [expr {([clock milliseconds] - $started) / 1000.0}]]
-}
-
-# Run a command when the file is the script itself, not when a test
-# sources it, and turn an error into a message and exit code 1
-proc bench::as_script {script command} {
-    if {[file normalize $::argv0] ne [file normalize $script]} {
-        return
-    }
-    if {[catch {uplevel #0 $command} message]} {
-        puts stderr "error: $message"
-        exit 1
-    }
-}
-
-namespace eval pool {
-    variable running 0
-}
-
-# Run tasks as coroutines, at most jobs at once; returns their results in
-# order, or raises the first error after every started task has ended
-proc pool::run {tasks jobs} {
-    variable results
-    variable errors
-    variable running
-    variable queue
-    set results [lrepeat [llength $tasks] {}]
-    set errors {}
-    set running 0
-    set queue {}
-    set index 0
-    foreach task $tasks {
-        lappend queue [list $index $task]
-        incr index
-    }
-    fill $jobs
-    while {$running > 0} {
-        vwait pool::running
-    }
-    if {[llength $errors]} {
-        error [join $errors \n]
-    }
-    return $results
-}
-
-proc pool::fill {jobs} {
-    variable running
-    variable queue
-    variable errors
-    while {$running < $jobs && [llength $queue] && ![llength $errors]} {
-        set queue [lassign $queue item]
-        lassign $item index task
-        incr running
-        coroutine ::pool::task$index ::pool::body $index $task $jobs
-    }
-}
-
-proc pool::body {index task jobs} {
-    variable results
-    variable errors
-    variable running
-    if {[catch {{*}$task} result]} {
-        lappend errors $result
-    } else {
-        lset results $index $result
-    }
-    after 0 [list pool::finish $jobs]
-}
-
-proc pool::finish {jobs} {
-    variable running
-    incr running -1
-    fill $jobs
 }

@@ -116,4 +116,4 @@ proc main {arguments} {
     bench::closing $started
 }
 
-bench::as_script [info script] {main $argv}
+pool::as_script [info script] {main $argv}

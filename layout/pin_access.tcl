@@ -1,13 +1,18 @@
 # Router access to the pins of a LEF abstract
 
+source [file join [file dirname [file normalize [info script]]] .. common row.tcl]
+
+# Template tracks and the Via1 landing, in nm
 namespace eval pin_access {
-    # Template tracks and the Via1 landing, in nm
-    variable column_offset 240
-    variable column_pitch 480
-    variable line_pitch 420
-    variable landing_half_x 145
-    variable landing_half_y 105
-    variable clearance 180
+    set template [row::read]
+    variable column_pitch [expr {round([row::get $template site] * 1000)}]
+    variable column_offset [expr {$column_pitch / 2}]
+    variable line_pitch [expr {round([row::get $template track] * 1000)}]
+    lassign [row::get $template landing] along across
+    variable landing_half_x [expr {round($along * 500)}]
+    variable landing_half_y [expr {round($across * 500)}]
+    variable clearance [expr {round([row::get $template pin_clearance] * 1000)}]
+    unset template along across
 }
 
 proc pin_access::nm {path value} {

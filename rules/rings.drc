@@ -3,18 +3,13 @@
 require 'json'
 require 'yaml'
 
-# Template figures in um (doc/template.rst)
-ROW = 5.04
-TIE_HALF = 0.15
-BAR = 0.30
-RING_PITCH = 6.0
-PAIR_SPACING = 1.44
+ROW_TABLE = File.join(File.dirname(__FILE__), '..', 'common', 'row.txt')
 RAIL = { 'ptap1' => 'VSS', 'ntap1' => 'VDD' }
 RULES = %w[ring.n ring.p ring.tie ring.match pair.space]
 NAME = /\A[A-Za-z_][A-Za-z0-9_]*\z/
+NUMBER = /\A[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?\z/
 
 $result = { 'gds' => $gds, 'spec' => $spec, 'cdl' => $cdl,
-            'limits' => { 'ring_pitch_um' => RING_PITCH, 'pair_spacing_um' => PAIR_SPACING },
             'rules' => RULES.map { |rule| [rule, []] }.to_h,
             'rings' => [], 'pairs' => [] }
 
@@ -31,6 +26,39 @@ def stop(message)
   write_report
   exit 2
 end
+
+# Figures of the row template: name, values, then their section
+def row_table(path)
+  stop("#{path}: no row table") unless File.file?(path) && File.readable?(path)
+  table = {}
+  File.readlines(path).each_with_index do |line, index|
+    line = line.strip
+    next if line.empty? || line.start_with?('#')
+    words = line.split
+    name = words.shift
+    values = []
+    values << Float(words.shift) while !words.empty? && words.first =~ NUMBER
+    unless name =~ /\A[a-z][a-z0-9_]*\z/ && !values.empty? && !words.empty?
+      stop("#{path}:#{index + 1}: cannot read '#{line}' (name, values, section)")
+    end
+    stop("#{path}:#{index + 1}: #{name} is given twice") if table.key?(name)
+    table[name] = values
+  end
+  table
+end
+
+def figure(table, name)
+  stop("#{ROW_TABLE}: no #{name}") unless table.key?(name)
+  table[name].first
+end
+
+row = row_table(ROW_TABLE)
+ROW = figure(row, 'row')
+TIE_HALF = figure(row, 'tie_half')
+BAR = figure(row, 'bar')
+RING_PITCH = figure(row, 'ring_pitch')
+PAIR_SPACING = figure(row, 'pair_spacing')
+$result['limits'] = { 'row_um' => ROW, 'ring_pitch_um' => RING_PITCH, 'pair_spacing_um' => PAIR_SPACING }
 
 def um(value)
   (value * 1000.0).round / 1000.0

@@ -78,7 +78,7 @@ test char-corners-garbled "a limits file with a corner lacking its supply fails"
     set handle [open $path w]
     puts $handle "\[\[corner\]\]\nname = \"typ_1p20V_25C\"\nprocess = \"tt\"\ntemp = 25"
     close $handle
-    char::corners $path
+    corners::read $path
 } -returnCodes error -match glob -result "*a corner without vdd"
 
 test char-arcs-unsupported "a function the characteriser cannot handle fails, naming the cell" -body {

@@ -42,7 +42,7 @@ proc case_options {cell corner args} {
     global cases scratch
     return [list $cell -spec [file join $cases $cell.yaml] -netlist [file join $cases $cell.spice] \
         -header [header $corner] -dir [file join $scratch $cell.$corner] -vdd [vdd $corner] \
-        -corner $corner -jobs [bench::cores] {*}$args]
+        -corner $corner -jobs [pool::cores] {*}$args]
 }
 
 # Run a bench script; returns its exit code and output

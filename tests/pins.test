@@ -23,6 +23,25 @@ test pins-views-present "committed abstracts are found" -body {
     expr {[llength [glob -nocomplain views/lef/tilco_*.lef]] >= 3}
 } -result 1
 
+# OpenROAD reads the technology LEF, the site and every cell abstract
+test pins-read-lef-quiet "OpenROAD reads every committed abstract without a warning" -body {
+    set kit [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set script [file join [makeDirectory lef_read] read.tcl]
+    set handle [open $script w]
+    puts $handle "read_lef [file join $kit ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]"
+    puts $handle "read_lef views/lef/tilco_site.lef"
+    foreach file [lsort [glob views/lef/tilco_*.lef]] {
+        if {[file tail $file] ne "tilco_site.lef"} {
+            puts $handle "read_lef $file"
+        }
+    }
+    close $handle
+    set output [exec openroad -no_init -exit $script 2>@1]
+    set cells [regexp -all {created 1 library cells} $output]
+    set warnings [regexp -all -inline -line {^.*(WARNING|ERROR).*$} $output]
+    list [expr {$cells >= 3}] $warnings
+} -result {1 {}}
+
 # Landing size
 test pins-exact "a landing exactly 0.29 by 0.21 passes" -body {
     crossings_of $cases/exact.lef

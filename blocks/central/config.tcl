@@ -9,8 +9,8 @@ set row_sites 60
 
 # Core offset from the die corner, a whole number of sites and rows so
 # that the tracks meet the cells' own
-set margin_x 4.80
-set margin_y 5.04
+set margin_sites 10
+set margin_rows 1
 
 # Power stripes on Metal4
 set stripe_width 1.00

@@ -15,6 +15,8 @@ source layout/pin_access.tcl
 source blocks/flow/rows.tcl
 set widths [rows::widths $cell_lefs [expr {round($site_um * 1000)}]]
 set plan [rows::fill [rows::instances $verilog] $widths $row_sites]
+set margin_x [expr {$margin_sites * $site_um}]
+set margin_y [expr {$margin_rows * $row_um}]
 set core_width [expr {$row_sites * $site_um}]
 set core_height [expr {[llength $plan] * $row_um}]
 set die_width [expr {$core_width + 2 * $margin_x}]
@@ -25,4 +27,4 @@ puts [format "core %.2f by %.2f um in %d rows, die %.2f by %.2f um" \
 initialize_floorplan -site tilco_site \
     -die_area [list 0 0 $die_width $die_height] \
     -core_area [list $margin_x $margin_y [expr {$margin_x + $core_width}] [expr {$margin_y + $core_height}]]
-source views/openroad/tracks.tcl
+source $tracks

@@ -38,7 +38,8 @@ foreach key [lsort [dict keys $found]] {
     set shown {}
     foreach point $points {
         lassign $point x y
-        if {($x - 240) % 480 == 0 && $y % 420 == 0} {
+        if {($x - $pin_access::column_offset) % $pin_access::column_pitch == 0 &&
+                $y % $pin_access::line_pitch == 0} {
             incr crossings
         }
         lappend shown [format "(%.3f %.3f)" [expr {$x / 1000.0}] [expr {$y / 1000.0}]]
@@ -51,9 +52,8 @@ foreach key [lsort [dict keys $found]] {
 }
 close $handle
 
-# A template crossing is a Metal2 column (x = 0.24 + 0.48 j) on a Metal1
-# line (y = 0.42 k); a pin with fewer than two leaves the router one way
-# in, so the cell must be mended
+# A template crossing is a Metal2 column on a Metal1 line. A pin with
+# fewer than two leaves the router one way in, so the cell must be mended.
 if {[llength $short] > 0} {
     error "pins with fewer than two access points on template crossings: [join $short {, }]"
 }

@@ -7,8 +7,13 @@ set tech_lef $kit/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 set site_lef views/lef/tilco_site.lef
 set cell_lefs $::env(BLOCK_LEFS)
 set liberty $::env(BLOCK_LIB)
-set site_um 0.48
-set row_um 5.04
+set tracks $::env(BLOCK_TRACKS)
+
+# Site and row of the template
+source common/row.tcl
+set template [row::read]
+set site_um [row::get $template site]
+set row_um [row::get $template row]
 
 source $design_dir/config.tcl
 file mkdir $build

@@ -58,7 +58,7 @@ foreach x {0.845 2.705 4.255} {
 foreach x {1.885 3.745} {
     tilco::cut_h pdc $x 3.90
     tilco::cut pdc $x 4.24
-    tilco::rect m1 [tilco::fmt [expr {$x - 0.08}]] 3.82 [tilco::fmt [expr {$x + 0.08}]] 5.04
+    tilco::rect m1 [tilco::fmt [expr {$x - 0.08}]] 3.82 [tilco::fmt [expr {$x + 0.08}]] $tilco::row
 }
 
 # Yb: tracks over each row, the inverter pads and the column at the left

@@ -23,8 +23,8 @@ foreach x {0.45 0.96 1.47} {
 # Sources to the rails
 tilco::rect m1 0.37 0 0.53 1.33
 tilco::rect m1 1.39 0 1.55 1.33
-tilco::rect m1 0.37 3.43 0.53 5.04
-tilco::rect m1 1.39 3.43 1.55 5.04
+tilco::rect m1 0.37 3.43 0.53 $tilco::row
+tilco::rect m1 1.39 3.43 1.55 $tilco::row
 
 # Output, stepped onto the Metal2 track at x = 1.20
 tilco::rect m1 0.88 0.73 1.04 1.71

@@ -9,22 +9,48 @@ LAYERS = {
     "Metal1.text": (8, 25), "pSD": (14, 0), "NWell": (31, 0),
 }
 
-# Template figures in um (doc/template.rst)
-ROW = 5.04
-SITE = 0.48
-BAR = 0.30
-TIE_HALF = 0.15
-RAIL_HALF = 0.22
-CONTACT = 0.16
-GATE = 0.13
+ROW_TABLE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "..", "common", "row.txt")
+
+
+def row_table(path):
+    """Figures of the row template: name, values, then their section."""
+    table = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words or words[0].startswith("#"):
+                continue
+            name, values = words[0], []
+            for word in words[1:]:
+                try:
+                    values.append(float(word))
+                except ValueError:
+                    break
+            if not values or len(values) == len(words) - 1 or name in table:
+                raise ValueError("%s:%d: cannot read '%s'" % (path, number, line.strip()))
+            table[name] = values
+    return table
+
+
+TEMPLATE = row_table(ROW_TABLE)
+ROW = TEMPLATE["row"][0]
+SITE = TEMPLATE["site"][0]
+BAR = TEMPLATE["bar"][0]
+TIE_HALF = TEMPLATE["tie_half"][0]
+RAIL_HALF = TEMPLATE["rail_half"][0]
+CONTACT = TEMPLATE["contact"][0]
+GATE = TEMPLATE["gate_length"][0]
+NROW = tuple(TEMPLATE["nrow"])
+PROW = tuple(TEMPLATE["prow"])
+NRING_TOP = TEMPLATE["nring_top"][1]
+PRING_BOTTOM = TEMPLATE["pring_bottom"][0]
+WELL = (TEMPLATE["well_edge"][0], ROW + TEMPLATE["well_over"][0])
+WELL_SIDE = TEMPLATE["well_side"][0]
+RING_LEFT = TEMPLATE["ring_side"][0]
+
+# Test layout sizes
 DIFF = 0.34
 MARGIN = 0.40
-NROW = (0.71, 1.45)
-PROW = (3.41, 4.53)
-NRING_TOP = 2.19
-PRING_BOTTOM = 2.67
-WELL = (2.43, 5.43)
-RING_LEFT = 0.185
 
 
 class Sketch:
@@ -165,11 +191,11 @@ def draw(layout, name, gap=2.0, pgap=None, rows=None, span=None, open_ring=None,
     # Drain columns, each with its node label
     for node in ("X", "Xb"):
         (xn, yn), (xp, yp) = drains[(node, "n")], drains[(node, "p")]
-        sketch.box("Metal1", xn - 0.08, yn, xn + 0.08, 2.43)
+        sketch.box("Metal1", xn - 0.08, yn, xn + 0.08, WELL[0])
         sketch.box("Metal1", min(xn, xp) - 0.08, 2.35, max(xn, xp) + 0.08, 2.51)
-        sketch.box("Metal1", xp - 0.08, 2.43, xp + 0.08, yp)
+        sketch.box("Metal1", xp - 0.08, WELL[0], xp + 0.08, yp)
         if node in labels:
-            sketch.label(node, xn, 2.43)
+            sketch.label(node, xn, WELL[0])
 
     # Rails, tie rows and their contacts
     for rail, label in ((0.0, "VSS"), (ROW, "VDD")):
@@ -181,7 +207,7 @@ def draw(layout, name, gap=2.0, pgap=None, rows=None, span=None, open_ring=None,
             sketch.contact(SITE / 2 + index * SITE, rail, pad=False)
     sketch.box("pSD", 0, -TIE_HALF - 0.03, width, TIE_HALF + 0.03)
     if "NWell" not in drop:
-        sketch.box("NWell", -0.24, WELL[0], width + 0.24, WELL[1])
+        sketch.box("NWell", -WELL_SIDE, WELL[0], width + WELL_SIDE, WELL[1])
 
     # Rings
     splits = [(drains[("X", "n")][0] + drains[("Xb", "n")][0]) / 2] if split else []

@@ -7,6 +7,14 @@ namespace eval spice {
     variable fatal {(?i)(\merror\M|\mfailed\M|aborted|too small|singular|not found|unknown)}
 }
 
+# Write a deck: its lines and the closing .end
+proc spice::write {path lines} {
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    puts $handle ".end"
+    close $handle
+}
+
 proc spice::quote {text} {
     return '[string map {' '\\''} $text]'
 }

@@ -1,0 +1,50 @@
+# Corners of the specification
+
+namespace eval corners {
+    variable limits signoff/tilco.limits.toml
+}
+
+# Corners of the limits file: name, process, supply and temperature
+proc corners::read {{path ""}} {
+    if {$path eq ""} {
+        set path $corners::limits
+    }
+    if {![file readable $path]} {
+        error "no limits file $path"
+    }
+    set handle [open $path r]
+    set text [::read $handle]
+    close $handle
+    set result {}
+    foreach match [regexp -all -inline -indices {\[\[corner\]\]} $text] {
+        set block [string range $text [lindex $match 1]+1 end]
+        set next [string first "\[" $block]
+        if {$next >= 0} {
+            set block [string range $block 0 $next-1]
+        }
+        set values {}
+        foreach key {name process vdd temp} {
+            if {![regexp "(?n)^$key\\s*=\\s*\"?(\[^\"\\s\]+)\"?" $block -> value]} {
+                error "$path: a corner without $key"
+            }
+            dict set values $key $value
+        }
+        lappend result $values
+    }
+    if {![llength $result]} {
+        error "$path: no corner"
+    }
+    return $result
+}
+
+# Model header of a corner for the decks
+proc corners::header {corner dir} {
+    global env
+    set process [dict get {tt mos_tt ss mos_ss ff mos_ff sf mos_sf fs mos_fs} [dict get $corner process]]
+    set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib]
+    set path [file join $dir header.spice]
+    set handle [open $path w]
+    puts $handle ".lib $models $process\n.temp [dict get $corner temp]"
+    close $handle
+    return $path
+}

@@ -19,8 +19,12 @@ devices. The row template, its rule arithmetic and its ring rules are in
 
 All cells use `VDD` and `VSS` on Metal1 rails centred on the bottom and top
 edges. Pins are on Metal1 and each holds a full Via1 landing on a crossing of
-a Metal1 track (y = 0.42 k) and a Metal2 track (x = 0.24 + 0.48 j). The site
-is `tilco_site`, 0.48 um by 5.04 um, SYMMETRY Y.
+a horizontal Metal1 track and a vertical Metal2 track. The site is
+`tilco_site`, one Metal2 track wide and one row high, SYMMETRY Y. Every
+figure of the row (site, row height, tracks, wells, rings) is given once in
+[common/row.txt](common/row.txt), which the layout, the ring deck, the block
+flow and the track file read; [doc/template.rst](doc/template.rst) gives the
+reason for each.
 
 `blocks/central`, a 16-stage Muller pipeline with a DICE latch, which uses
 every drawn cell, is placed and routed with OpenROAD on the library's own tracks
@@ -38,9 +42,9 @@ block `blocks/siso4` are not built yet. Each is a row of
 | `cells/CELL/CELL.tcl` | Magic, kit tech file | the layout, drawn with the procedures of `layout/template.tcl` |
 | `cells/CELL/CELL.yaml` | Tcl (tcllib yaml) | function, ports, storage and sensitive nodes, declared pairs, rings and the nodes that each ring guards, tie rows |
 
-Write node names in a spec file as plain words; the reader keeps `Y` and `N`
-as names, not booleans. A storage node, ring or tie that the schematic lacks
-stops the build.
+You can write node names in a spec file as plain words, because the reader
+keeps `Y` and `N` as names, not booleans. A storage node, ring or tie that
+the schematic lacks stops the build.
 
 ## Build and test
 
@@ -63,11 +67,13 @@ and never copies or wraps its checks.
 | `make extract` | `build/extracted/CELL.spice` (`signoff extract`) |
 | `make lib` | `build/lib/tilco_typ_1p20V_25C.lib` and `build/lib/tilco_slow_1p08V_125C.lib` (`char/characterise.tcl` on the extracted netlists) |
 | `make verilog` | `build/verilog/CELL.v`, models with `specify` delays from the typical Liberty (`char/verilog.tcl`) |
+| `make tracks` | `build/openroad/tracks.tcl`, the routing tracks of the row table (`layout/tracks.tcl`) |
 | `make block` | `build/block/central.odb`, `.def`, `.gds`, `.spef`, the pin access report and the timing report of each corner (OpenROAD, KLayout and OpenSTA; [doc/blocks.rst](doc/blocks.rst)) |
 | `make rules` | `build/rules/CELL.json`, the ring rule deck `rules/rings.drc` on every drawn cell ([doc/rings.rst](doc/rings.rst)) |
-| `make views` | copies the built LEF, CDL, Liberty and Verilog over `views/`, after a change to a cell |
+| `make views` | copies the built LEF, CDL, Liberty, Verilog and track file over `views/`, after a change to a cell or to the row table |
 | `make signoff` | `signoff run signoff/tilco.toml` |
-| `make compare` | the node benches of `sg13g2_dlhq_1`, `tilco_celem2_1` and `tilco_ldutlatch_1` through `signoff sim` at both corners, `inject/qpair.txt` and `doc/generated/` (about 12 minutes, not part of CI) |
+| `make suites` | runs the tcltest suites alone (`tclsh tests/all.tcl`), without the rebuild and sign-off |
+| `make compare` | `char/compare.tcl` (the inverter against `sg13g2_inv_2`) and `inject/compare.tcl` (the node benches of `sg13g2_dlhq_1` and the Tilco cells through `signoff sim` at both corners, `inject/qpair.txt`), both writing `doc/generated/` (about 12 minutes, not part of CI) |
 
 A missing or garbled schematic, layout script or spec file stops the build
 with an error that names the file, and nothing under `views/` changes. The
@@ -158,3 +164,9 @@ declared pairs recovers in every hold state, as a DICE is expected to fail
 | [doc/design_review.rst](doc/design_review.rst) | findings of the design review and the tests that cover them |
 | [doc/ci_budget.rst](doc/ci_budget.rst) | measured stage and check times, and the projection for sixteen cells |
 | [cells/tilco_celem2_1/notes.rst](cells/tilco_celem2_1/notes.rst) | C-element topology, sizes and layout |
+
+## Licence
+
+Tilco is released under the Apache License 2.0, whose full text is in
+[LICENSE](LICENSE). You may use the cells, scripts and views in your own
+tape-out under its terms.
