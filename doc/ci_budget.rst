@@ -81,6 +81,14 @@ took 474 s: 157.7 s for the tcltest suites, 8.9 s for ``make all``, 5.4 s
 for ``make rules`` and 301.5 s for ``signoff run``, of which ``spec`` took
 275 s.
 
+With the shared Tcl in ``common/``, the row table and the generated track
+file, a run of ``bash .ci/run`` in a clean clone of commit ddb2445, held to
+2 cores with ``taskset -c 0,1``, took 501 s: 175.4 s for the tcltest suites
+(174 cases, 13 of them in the row table's suite, which builds the
+C-element and the track file on a changed row), 9.6 s for ``make all``,
+5.9 s for ``make rules`` and 309.9 s for ``signoff run``, of which ``spec``
+took 284 s and ``arcs`` 268 s side by side.
+
 Check groups of ``signoff run``
 -------------------------------
 
