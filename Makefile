@@ -7,9 +7,8 @@ MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 BUILD := build
 CELLS := tilco_inv_2 tilco_celem2_1 tilco_dicelatch_1
 
-# Cells with Liberty and Verilog views; the latches wait for the
-# characteriser's constraint tables
-CHARACTERISED := tilco_inv_2 tilco_celem2_1
+# Cells with Liberty and Verilog views; the LDUT latch waits for its layout
+CHARACTERISED := tilco_inv_2 tilco_celem2_1 tilco_dicelatch_1
 CONFIG := signoff/tilco.toml
 
 # Cells whose layout is not drawn yet: schematic and CDL only
@@ -29,7 +28,7 @@ VERILOG := $(CHARACTERISED:%=$(BUILD)/verilog/%.v)
 
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
-.PHONY: all cdl gds lef extract lib verilog tracks views rules block signoff test suites compare clean
+.PHONY: all cdl gds lef extract lib verilog tracks views rules block signoff test suites compare study clean
 
 all: cdl gds lef lib verilog tracks block
 
@@ -65,7 +64,7 @@ $(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds $(BUILD)/cdl/%.cdl
 
 # Both corners in one run, so that the tables share their sessions
 $(LIBS) &: $(CHARACTERISED:%=$(BUILD)/extracted/%.spice) \
-		$(foreach cell,$(CHARACTERISED),cells/$(cell)/$(cell).yaml) char/characterise.tcl \
+		$(foreach cell,$(CHARACTERISED),cells/$(cell)/$(cell).yaml) char/characterise.tcl char/constraints.tcl \
 		$(wildcard common/*.tcl) signoff/tilco.limits.toml
 	tclsh char/characterise.tcl $(CHARACTERISED)
 
@@ -127,6 +126,12 @@ views: cdl lef lib verilog tracks
 compare: all
 	tclsh char/compare.tcl
 	tclsh inject/compare.tcl
+
+# Setup, hold and pulse width of the LDUT schematic beside the kit latch;
+# not part of CI
+study: $(BUILD)/cdl/tilco_ldutlatch_1.cdl
+	signoff extract $(CONFIG) sg13g2_dlhq_1
+	tclsh char/study.tcl
 
 signoff: all
 	signoff run $(CONFIG)

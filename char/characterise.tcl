@@ -4,6 +4,7 @@ set char_dir [file dirname [file normalize [info script]]]
 foreach part {spec netlist spice pool corners} {
     source [file join $char_dir .. common $part.tcl]
 }
+source [file join $char_dir constraints.tcl]
 
 namespace eval char {
     # Library thresholds, as in the kit's Liberty
@@ -72,7 +73,7 @@ proc char::arcs {spec} {
             foreach edge {rise fall} {
                 set input_edge [expr {($edge eq "rise") == ($sense eq "positive_unate") ? "rise" : "fall"}]
                 lappend result [dict create pin $inputs edge $edge input_edge $input_edge \
-                    sense $sense when {} sides {} presets {}]
+                    sense $sense type combinational when {} sides {} presets {}]
             }
         }
         celement {
@@ -83,9 +84,30 @@ proc char::arcs {spec} {
                 set other [lsearch -inline -not -exact $inputs $pin]
                 foreach edge {rise fall} level {1 0} {
                     lappend result [dict create pin $pin edge $edge input_edge $edge \
-                        sense positive_unate when [expr {$level ? $other : "!$other"}] \
+                        sense positive_unate type combinational when [expr {$level ? $other : "!$other"}] \
                         sides [dict create $other $level] presets [dict create $other [expr {1 - $level}]]]
                 }
+            }
+        }
+        latch {
+            if {$inputs ne {D GATE}} {
+                error "$cell: a latch needs inputs D GATE, not $inputs"
+            }
+
+            # D to Q through the open latch
+            foreach edge {rise fall} {
+                lappend result [dict create pin D edge $edge input_edge $edge \
+                    sense positive_unate type combinational when {} \
+                    sides {GATE 1} presets {GATE 1} prelude {}]
+            }
+
+            # GATE opening on a stored value opposite to D: GATE writes
+            # the old value first and closes before D moves
+            foreach edge {rise fall} level {1 0} {
+                lappend result [dict create pin GATE edge $edge input_edge rise \
+                    sense non_unate type rising_edge when {} \
+                    sides [dict create D $level] presets [dict create D [expr {1 - $level}]] \
+                    prelude {0 1 0.02 1 0.07 0}]
             }
         }
         default {
@@ -109,9 +131,16 @@ proc char::arc_deck {context arc path} {
         "vvdd VDD 0 $vdd" "vvss VSS 0 0" "cload $output 0 {load}"]
     set pin [dict get $arc pin]
     lassign [expr {[dict get $arc input_edge] eq "rise" ? {0 1} : {1 0}}] from to
-    lappend lines [format "vin_%s %s 0 PWL(0 %g %gn %g {%gn+slew/%g} %g)" $pin $pin \
-        [expr {$from * $vdd}] $start_ns [expr {$from * $vdd}] $start_ns \
-        [expr {$char::slew_high - $char::slew_low}] [expr {$to * $vdd}]]
+    set points [list 0 [expr {$from * $vdd}]]
+    if {[dict exists $arc prelude] && [llength [dict get $arc prelude]]} {
+        set points {}
+        foreach {time level} [dict get $arc prelude] {
+            lappend points ${time}n [expr {$level * $vdd}]
+        }
+    }
+    lappend points ${start_ns}n [expr {$from * $vdd}] \
+        [format "{%gn+slew/%g}" $start_ns [expr {$char::slew_high - $char::slew_low}]] [expr {$to * $vdd}]
+    lappend lines "vin_$pin $pin 0 PWL([join $points])"
     dict for {side level} [dict get $arc sides] {
         set before [dict get $arc presets $side]
         lappend lines [format "vin_%s %s 0 PWL(0 %g 0.1n %g 0.15n %g)" $side $side \
@@ -244,6 +273,48 @@ proc char::arc_tables {context arc slews loads folder} {
     return $result
 }
 
+# Input capacitance of a pin edge that no arc drives: charge over the
+# swing of one ramp at the capacitance point's slew, the greatest over
+# the levels of the other inputs
+proc char::edge_capacitance {context spec pin edge slew folder} {
+    variable start_ns
+    variable settle_ns
+    set cell [dict get $context cell]
+    set vdd [dict get $context vdd]
+    set others [lsearch -all -inline -not -exact [dict get $spec inputs] $pin]
+    lassign [expr {$edge eq "rise" ? {0 1} : {1 0}}] from to
+    set ramp [expr {$slew / ($char::slew_high - $char::slew_low)}]
+    set end [expr {$start_ns + $ramp + $settle_ns}]
+    file mkdir $folder
+    set deck [file join $folder capacitance.cir]
+    set lines [list "* $cell, $pin $edge capacitance" ".include [dict get $context header]" \
+        ".include [dict get $context netlist_path]" "xdut [join [dict get $context ports]] $cell" \
+        "vvdd VDD 0 $vdd" "vvss VSS 0 0" "cload [dict get $context output] 0 1f" ".param level=0" \
+        [format "vin_%s %s 0 PWL(0 %g %gn %g %gn %g)" $pin $pin [expr {$from * $vdd}] $start_ns \
+            [expr {$from * $vdd}] [expr {$start_ns + $ramp}] [expr {$to * $vdd}]]]
+    foreach other $others {
+        lappend lines "vin_$other $other 0 {level*$vdd}"
+    }
+    spice::write $deck $lines
+    if {[catch {spice::start $folder $deck} session]} {
+        error "$cell: $pin $edge capacitance: $session"
+    }
+    set result 0.0
+    try {
+        foreach level {0 1} {
+            set commands [list "alterparam level=$level" "reset" "tran 1p ${end}n 0 5p" \
+                "meas tran tb_input integ i(vin_$pin) from=${start_ns}n to=${end}n" "destroy all"]
+            if {[catch {spice::value [spice::values [spice::send $session [join $commands \n]]] tb_input} charge]} {
+                error "$cell: $pin $edge capacitance, other inputs at $level: $charge"
+            }
+            set result [expr {max($result, abs($charge) / $vdd * 1e12)}]
+        }
+    } finally {
+        spice::stop $session
+    }
+    return [list $pin $edge $result]
+}
+
 # Leakage states of a cell: input levels, presets and when condition
 proc char::leakage_states {spec} {
     set inputs [dict get $spec inputs]
@@ -255,6 +326,17 @@ proc char::leakage_states {spec} {
                 set value [expr {[string index [string map {" " ""} [dict get $spec function]] 0] eq "!" ? 1 - $level : $level}]
                 lappend result [dict create levels [dict create $inputs $level] presets {} \
                     when [condition [list $inputs $level $output $value]]]
+            }
+        }
+        latch {
+            foreach data {0 1} {
+                lappend result [dict create levels [dict create D $data GATE 1] presets {} \
+                    when [condition [list D $data GATE 1 $output $data]]]
+                foreach value {0 1} {
+                    lappend result [dict create levels [dict create D $data GATE 0] \
+                        presets [dict create D $value GATE 1] \
+                        when [condition [list D $data GATE 0 $output $value]]]
+                }
             }
         }
         celement {
@@ -294,8 +376,12 @@ proc char::leakage {context spec folder} {
         "xdut [join [dict get $context ports]] $cell" "vvdd VDD 0 $vdd" "vvss VSS 0 0"]
     set parameters {}
     foreach pin [dict get $spec inputs] {
-        lappend parameters "pre_[string tolower $pin]=0" "lev_[string tolower $pin]=0"
-        lappend lines "vin_$pin $pin 0 PWL(0 {pre_[string tolower $pin]*$vdd} 1n {pre_[string tolower $pin]*$vdd} 1.05n {lev_[string tolower $pin]*$vdd})"
+        set name [string tolower $pin]
+        lappend parameters "pre_$name=0" "lev_$name=0"
+
+        # A latch's data moves only once its gate has closed
+        set at [expr {[dict get $spec kind] eq "latch" && $pin eq "D" ? 2 : 1}]
+        lappend lines "vin_$pin $pin 0 PWL(0 {pre_$name*$vdd} ${at}n {pre_$name*$vdd} [expr {$at + 0.05}]n {lev_$name*$vdd})"
     }
     lappend lines ".param [join $parameters]"
     spice::write $deck $lines
@@ -387,11 +473,49 @@ proc char::cell {cell corner build {spec_path ""}} {
         lappend tasks [list char::arc_tables $context $arc $slews $loads [file join $folder arc[incr index]]]
     }
     lappend tasks [list char::leakage $context $spec [file join $folder leakage]]
+
+    # Input edges that no arc drives, such as a latch's closing gate
+    set driven {}
+    foreach arc $arcs {
+        lappend driven [list [dict get $arc pin] [dict get $arc input_edge]]
+    }
+    set edge_tasks {}
+    lassign $capacitance_point slew_index load_index
+    foreach pin [dict get $spec inputs] {
+        foreach edge {rise fall} {
+            if {[list $pin $edge] ni $driven} {
+                lappend edge_tasks [list char::edge_capacitance $context $spec $pin $edge \
+                    [lindex $slews $slew_index] [file join $folder $pin-$edge]]
+            }
+        }
+    }
+    lappend tasks {*}$edge_tasks
+
+    # A latch adds its constraint tables, judged on Q and every storage node
+    set constraint_tasks {}
+    if {[dict get $spec kind] eq "latch"} {
+        set exposed [file join $folder $cell.exposed.spice]
+        set judged {}
+        foreach node [concat [dict get $spec outputs] [dict get $spec storage]] {
+            lappend judged [cellnet::find $netlist $node]
+        }
+        set constraint_context [dict merge $context [dict create corner_dict $corner exposed $exposed \
+            ports [cellnet::expose $netlist $exposed] judged $judged load [lindex $loads 0]]]
+        set constraint_tasks [constraint::tasks $constraint_context [file join $folder constraints]]
+        lappend tasks {*}[dict values $constraint_tasks]
+    }
     set outcomes [pool::run $tasks [pool::cores]]
+    set count [expr {[llength $arcs] + 1}]
+    set edges [lrange $outcomes $count [expr {$count + [llength $edge_tasks] - 1}]]
+    set constraints {}
+    if {[llength $constraint_tasks]} {
+        set constraints [constraint::collect $corner $constraint_tasks \
+            [lrange $outcomes [expr {$count + [llength $edge_tasks]}] end]]
+    }
 
     # Arcs that differ only in their side states keep the slowest
     set groups {}
-    foreach arc $arcs result [lrange $outcomes 0 end-1] {
+    foreach arc $arcs result [lrange $outcomes 0 [expr {$count - 2}]] {
         set key [list [dict get $arc pin] [dict get $arc edge] [dict get $arc when]]
         if {![dict exists $groups $key]} {
             dict set groups $key [dict create arc $arc results {}]
@@ -409,7 +533,8 @@ proc char::cell {cell corner build {spec_path ""}} {
         lappend tables [dict merge [dict get $group arc] $result [dict create capacitance $capacitance]]
     }
     return [dict create cell $cell spec $spec area [area $cell] slews $slews loads $loads \
-        arcs $tables leakage [lindex $outcomes end]]
+        arcs $tables leakage [lindex $outcomes [expr {$count - 1}]] constraints $constraints \
+        edges $edges]
 }
 
 # Liberty text
@@ -462,18 +587,33 @@ proc char::liberty_cell {data} {
                 dict lappend edges [dict get $arc input_edge] [dict get $arc capacitance]
             }
         }
+        foreach found [dict get $data edges] {
+            lassign $found edge_pin edge value
+            if {$edge_pin eq $pin} {
+                dict lappend edges $edge $value
+            }
+        }
         set rise [tcl::mathfunc::max {*}[dict get $edges rise]]
         set fall [tcl::mathfunc::max {*}[dict get $edges fall]]
-        lappend lines "    pin ($pin) \{" "      direction : \"input\";" \
-            [format "      capacitance : %.6g;" [expr {($rise + $fall) / 2.0}]] \
+        lappend lines "    pin ($pin) \{" "      direction : \"input\";"
+        if {[dict get $spec kind] eq "latch" && $pin eq "GATE"} {
+            lappend lines "      clock : true;"
+        }
+        lappend lines [format "      capacitance : %.6g;" [expr {($rise + $fall) / 2.0}]] \
             [format "      rise_capacitance : %.6g;" $rise] [format "      fall_capacitance : %.6g;" $fall] \
-            "      max_transition : [lindex $slews end];" "    \}"
+            "      max_transition : [lindex $slews end];"
+        if {[dict get $spec kind] eq "latch"} {
+            lappend lines {*}[constraint_groups [dict get $data constraints] $pin]
+        }
+        lappend lines "    \}"
     }
 
     # Output with its arcs and energy
     lappend lines "    pin ($output) \{" "      direction : \"output\";"
     if {[dict get $spec kind] eq "celement"} {
         lappend lines "      internal_node : \"IQ\";" "      state_function : \"IQ\";"
+    } elseif {[dict get $spec kind] eq "latch"} {
+        lappend lines "      function : \"IQ\";"
     } else {
         lappend lines "      function : \"[string map {" " ""} [dict get $spec function]]\";"
     }
@@ -481,7 +621,7 @@ proc char::liberty_cell {data} {
     foreach arc [dict get $data arcs] {
         set edge [dict get $arc edge]
         lappend lines "      timing () \{" "        related_pin : \"[dict get $arc pin]\";" \
-            "        timing_sense : [dict get $arc sense];" "        timing_type : combinational;"
+            "        timing_sense : [dict get $arc sense];" "        timing_type : [dict get $arc type];"
         if {[dict get $arc when] ne ""} {
             lappend lines "        when : \"[dict get $arc when]\";"
         }
@@ -495,7 +635,40 @@ proc char::liberty_cell {data} {
         lappend lines {*}[table ${edge}_power tilco_power_7x7 $slews $loads [dict get $arc energy] "        "]
         lappend lines "      \}"
     }
-    lappend lines "    \}" "  \}"
+    lappend lines "    \}"
+    if {[dict get $spec kind] eq "latch"} {
+        lappend lines "    latch (IQ,IQN) \{" "      data_in : \"D\";" "      enable : \"GATE\";" "    \}"
+    }
+    lappend lines "  \}"
+    return $lines
+}
+
+# Setup and hold of D, pulse width of GATE, against the closing edge
+proc char::constraint_groups {constraints pin} {
+    set d_slews [dict get $constraints d_slews]
+    set g_slews [dict get $constraints g_slews]
+    set lines {}
+    switch -- $pin {
+        D {
+            foreach kind {setup hold} {
+                lappend lines "      timing () \{" "        related_pin : \"GATE\";" \
+                    "        timing_type : ${kind}_falling;"
+                foreach edge {rise fall} {
+                    lappend lines {*}[table ${edge}_constraint tilco_constraint_4x4 $d_slews $g_slews \
+                        [dict get $constraints $kind $edge] "        "]
+                }
+                lappend lines "      \}"
+            }
+        }
+        GATE {
+            lappend lines "      timing () \{" "        related_pin : \"GATE\";" \
+                "        timing_type : min_pulse_width;" \
+                "        rise_constraint (tilco_width_4) \{" \
+                "          index_1 ([row [dict get $constraints widths]]);" \
+                "          values ([row [lindex [dict get $constraints width rise] 0]]);" \
+                "        \}" "      \}"
+        }
+    }
     return $lines
 }
 
@@ -525,6 +698,18 @@ proc char::liberty {corner cells path} {
         "  power_lut_template (tilco_power_7x7) \{" "    variable_1 : input_transition_time;" \
         "    variable_2 : total_output_net_capacitance;" \
         "    index_1 ([row $slews]);" "    index_2 ([row $loads]);" "  \}"]
+    foreach data $cells {
+        if {[dict get $data constraints] ne ""} {
+            set constraints [dict get $data constraints]
+            lappend lines "  lu_table_template (tilco_constraint_4x4) \{" \
+                "    variable_1 : constrained_pin_transition;" "    variable_2 : related_pin_transition;" \
+                "    index_1 ([row [dict get $constraints d_slews]]);" \
+                "    index_2 ([row [dict get $constraints g_slews]]);" "  \}" \
+                "  lu_table_template (tilco_width_4) \{" "    variable_1 : constrained_pin_transition;" \
+                "    index_1 ([row [dict get $constraints widths]]);" "  \}"
+            break
+        }
+    }
     foreach data $cells {
         lappend lines {*}[liberty_cell $data]
     }

@@ -64,7 +64,72 @@ proc verilog::paths {cell_text cell} {
     return $result
 }
 
-proc verilog::model {cell spec paths liberty} {
+# Rows of the table of one constraint group and edge, or "" where the
+# cell has no such group
+proc verilog::constraint_rows {cell_text cell kind edge} {
+    foreach group [regexp -all -inline {timing \(\) \{.*?\n      \}} $cell_text] {
+        if {[string first "timing_type : $kind;" $group] < 0} {
+            continue
+        }
+        set pattern [format {%s_constraint \([^)]*?\) \{.*?values \((.*?)\);} $edge]
+        if {![regexp $pattern $group -> values]} {
+            error "$cell: $kind has no ${edge}_constraint table"
+        }
+        set rows {}
+        foreach row [regexp -all -inline {"[^"]*"} $values] {
+            set numbers {}
+            foreach value [split [string trim $row \"] ,] {
+                set value [string trim $value]
+                if {![string is double -strict $value]} {
+                    error "$cell: garbled ${edge}_constraint table of $kind"
+                }
+                lappend numbers $value
+            }
+            lappend rows $numbers
+        }
+        if {![llength $rows]} {
+            error "$cell: garbled ${edge}_constraint table of $kind"
+        }
+        return $rows
+    }
+    return ""
+}
+
+# Greatest value of one constraint table, or "" where the cell has none
+proc verilog::worst {cell_text cell kind edge} {
+    set rows [constraint_rows $cell_text $cell $kind $edge]
+    if {$rows eq ""} {
+        return ""
+    }
+    return [greatest [concat {*}$rows]]
+}
+
+proc verilog::greatest {values} {
+    return [tcl::mathfunc::max {*}$values]
+}
+
+# Setup, hold and pulse width of a latch, each the worst of its table,
+# because a timing check takes one value
+proc verilog::checks {cell_text cell} {
+    set result {}
+    foreach kind {setup_falling hold_falling} {
+        foreach edge {rise fall} {
+            set value [worst $cell_text $cell $kind $edge]
+            if {$value eq ""} {
+                error "$cell: the Liberty has no $kind of D"
+            }
+            dict set result $kind $edge $value
+        }
+    }
+    set width [worst $cell_text $cell min_pulse_width rise]
+    if {$width eq ""} {
+        error "$cell: the Liberty has no min_pulse_width of GATE"
+    }
+    dict set result width $width
+    return $result
+}
+
+proc verilog::model {cell spec paths liberty {checks {}}} {
     set inputs [dict get $spec inputs]
     set output [lindex [dict get $spec outputs] 0]
     set ports [concat $inputs [list $output]]
@@ -82,13 +147,28 @@ proc verilog::model {cell spec paths liberty} {
                 "  always @($first or $second)" "    if ($first === $second)" "      state = $first;" \
                 "" "  assign $output = state;"
         }
+        latch {
+            lappend lines "  reg state;" "" "  // Transparent while GATE is high" \
+                "  always @(D or GATE)" "    if (GATE === 1'b1)" "      state = D;" \
+                "" "  assign $output = state;"
+        }
         default {
             error "$cell: no Verilog model for kind [dict get $spec kind]"
         }
     }
     lappend lines "" "  specify"
     dict for {pin edges} $paths {
-        lappend lines "    ($pin => $output) = ([dict get $edges rise], [dict get $edges fall]);"
+        if {[dict get $spec kind] eq "latch" && $pin eq "GATE"} {
+            lappend lines "    (posedge GATE => ($output +: D)) = ([dict get $edges rise], [dict get $edges fall]);"
+        } else {
+            lappend lines "    ($pin => $output) = ([dict get $edges rise], [dict get $edges fall]);"
+        }
+    }
+    if {[dict get $spec kind] eq "latch"} {
+        foreach edge {rise fall} sense {posedge negedge} {
+            lappend lines "    \$setuphold(negedge GATE, $sense D, [dict get $checks setup_falling $edge], [dict get $checks hold_falling $edge]);"
+        }
+        lappend lines "    \$width(posedge GATE, [dict get $checks width]);"
     }
     lappend lines "  endspecify" "endmodule"
     return [join $lines \n]
@@ -110,7 +190,8 @@ proc verilog::main {arguments} {
     foreach cell $cells {
         set spec [spec::read [file join cells $cell $cell.yaml]]
         set cell_text [cell_text $text $cell]
-        set model [model $cell $spec [paths $cell_text $cell] [file tail $liberty]]
+        set checks [expr {[dict get $spec kind] eq "latch" ? [checks $cell_text $cell] : {}}]
+        set model [model $cell $spec [paths $cell_text $cell] [file tail $liberty] $checks]
         set path [file join $dir $cell.v]
         set handle [open $path w]
         puts $handle $model

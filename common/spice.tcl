@@ -41,8 +41,9 @@ proc spice::start {dir deck} {
 }
 
 # Send commands and return their output; an error line or a dead
-# process is an error that carries the output
-proc spice::send {channel commands} {
+# process is an error that carries the output. Measures named in
+# may_fail may find nothing, and their lines are let through.
+proc spice::send {channel commands {may_fail {}}} {
     variable marker
     variable fatal
     set end "@@end[incr marker]"
@@ -73,6 +74,10 @@ proc spice::send {channel commands} {
     foreach line [split $output \n] {
         # Commands are echoed after the prompt; only ngspice's own lines count
         if {[regexp {^ngspice \d+ ->} $line]} {
+            continue
+        }
+        if {[regexp -nocase {^\s*(error: measure\s+|meas\S*\s+\S+\s+)(\S+)} $line -> lead name]
+                && [string tolower $name] in [string tolower $may_fail]} {
             continue
         }
         if {[regexp $fatal $line]} {

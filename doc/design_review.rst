@@ -12,8 +12,8 @@ setup search on the extracted DICE latch and ``sg13g2_dlhq_1``, and the
 findings of the fourth reading were worked by hand, not simulated. Each
 finding below has its fix and the test or run that covers it. "Pending"
 means that the test belongs to a part that is not built yet and that
-``signoff/pending`` holds its row. Every row from R19 on is pending until
-its part (latch characterisation, the LDUT write path, the toggle bench,
+``signoff/pending`` holds its row. Every row from R19 on but R23 is
+pending until its part (latch characterisation, the LDUT write path, the toggle bench,
 the datasheets or the clock gate) is built.
 
 .. list-table::
@@ -327,8 +327,12 @@ the datasheets or the clock gate) is built.
        more than 30 % above the functional limit, where ``signoff`` expects
        the cell to fail. The toggle bench moves D a quarter period before the
        closing edge.
-     - pending: setup searches on ``sg13g2_dlhq_1`` in ``make compare``
-       against its Liberty; the linear-sweep second opinion
+     - ``constraint-setup-sweep`` and ``constraint-hold-sweep`` of
+       ``tests/constraint.test`` (a 5 ps sweep of ``sg13g2_dlhq_1`` at the
+       slow corner against the search); the setup of ``sg13g2_dlhq_1`` by
+       the search in ``make compare`` and ``make study``, 157 ps and 61 ps
+       at the slow corner, between its metastable points (148 ps and 50 ps)
+       and its Liberty (167 ps and 75 ps); pending: the toggle bench
    * - R24
      - The plan put the hardened toggle rate at about 500 to 700 MHz at most,
        because of the strike's 200 ps tail, and the search's lower bound at a

@@ -318,5 +318,29 @@ the tests.
      - 0.5 ns
 
 The rising setup time at the slow corner is thus between 0.7 and 1.0 ns,
-far longer than a plain latch's. The characteriser will measure it, and
-``signoff/pending`` keeps the sizes open until then (``ldut:setup``).
+far longer than a plain latch's. The characteriser's search below
+measures it.
+
+Setup, hold and pulse width
+---------------------------
+
+``make study`` puts the schematic through the characteriser's own
+searches (``char/constraints.tcl``) at the fastest slews of the kit's
+constraint grid (0.0186 ns on D and GATE), with 1 fF on Q, beside the
+extracted ``sg13g2_dlhq_1`` in the same searches. Setup is judged by the
+10 % push-out of Q's arrival and by Q and every storage node (S1 to S5,
+S1b, S2b, S4b) ending right 5 ns after the closing edge. Hold is the least
+delay of a D move after the closing edge at which no judged node moves by
+more than 10 % of the supply toward the other rail. The table is
+``doc/generated/ldut_schematic_timing.rst``, written by ``char/study.tcl``
+with the run that made it.
+
+.. include:: ../generated/ldut_schematic_timing.rst
+
+At the slow corner the rising-D setup of the schematic is 1034 ps against
+157 ps for the kit latch by the same search, so the write path must change
+before the layout is drawn (``ldut:setup`` in ``signoff/pending``). The
+falling-D setup (680 ps) and the pulse width of GATE (1057 ps) come from
+the same slow write through the module's narrow output inverters. Hold is
+within 35 ps of zero for both D edges. D to Q is 387 ps and 274 ps, against
+278 ps and 245 ps for the kit latch.

@@ -15,7 +15,7 @@ devices. The row template, its rule arithmetic and its ring rules are in
 | `tilco_inv_2` | inverter, drive 2 | A Y | none | none | 4 sites, 1.92 um | layout, LVS, LEF, Liberty, Verilog |
 | `tilco_celem2_1` | static two-input C-element | A B Y | Y, Yb | ptap1 and ntap1 around all 14 devices | 11 sites, 5.28 um | layout, LVS, LEF, Liberty, Verilog, node bench |
 | `tilco_ldutlatch_1` | double-node-upset-tolerant latch, 46 transistors | D GATE Q | S1 to S5, S1b, S2b, S4b | ptap1 and ntap1 around their drivers | not drawn | schematic, node and pair benches on the schematic |
-| `tilco_dicelatch_1` | DICE latch, 24 devices | D GATE Q | X0 to X3 | a ptap1 and an ntap1 ring for each half | 38 sites, 18.24 um | layout, LVS, LEF, node bench; no Liberty yet |
+| `tilco_dicelatch_1` | DICE latch, 24 devices | D GATE Q | X0 to X3 | a ptap1 and an ntap1 ring for each half | 38 sites, 18.24 um | layout, LVS, LEF, Liberty, Verilog, node bench |
 
 All cells use `VDD` and `VSS` on Metal1 rails centred on the bottom and top
 edges. Pins are on Metal1 and each holds a full Via1 landing on a crossing of
@@ -29,8 +29,8 @@ reason for each.
 `blocks/central`, a 16-stage Muller pipeline with a DICE latch, which uses
 every drawn cell, is placed and routed with OpenROAD on the library's own tracks
 (`views/openroad/tracks.tcl`); see [doc/blocks.rst](doc/blocks.rst). The
-rest of the library (the LDUT latch's layout, the Liberty and Verilog of
-the latches, the clock gate, the clock multiplexer, drive-4 cells, ties, tap and fill) and the
+rest of the library (the LDUT latch's layout, its Liberty and Verilog,
+the clock gate, the clock multiplexer, drive-4 cells, ties, tap and fill) and the
 block `blocks/siso4` are not built yet. Each is a row of
 [signoff/pending](signoff/pending) with its reason.
 
@@ -118,8 +118,23 @@ with ngspice on the netlist of `signoff extract`, with the kit's thresholds
 and load grid of the kit's inverter of the same drive. It writes delay,
 slew and energy tables, pin capacitance and leakage in every input state
 (ns, pF, pJ, pW). The C-element is a `statetable` cell with one arc a
-related pin and edge, each with `when` on the other input. Setup, hold and
-pulse-width tables are not written yet, because no laid-out cell needs them.
+related pin and edge, each with `when` on the other input.
+
+A latch is a `latch (IQ,IQN)` cell with D to Q and GATE to Q arcs, and
+`char/constraints.tcl` finds its `setup_falling` and `hold_falling` tables
+of D (4 by 4, D slew by GATE slew, as the kit's `CONSTRAINT_4x4`) and the
+`min_pulse_width` of GATE. Every point is a bracketed secant search that
+simulates both ends of its bracket first and ends at 2 ps, seeded from its
+neighbour. A setup passes when Q arrives no more than 10 % later, counted
+from the D edge, than with D far ahead, and Q and every storage node of the
+spec file hold the new value 5 ns after the closing edge. A hold passes
+while no judged node moves by more than 10 % of the supply toward the other
+rail. A pulse width must write both values by the setup's two conditions,
+counted from the opening edge. The Verilog model takes the worst value of
+each table into `$setuphold` and `$width`. `make study` runs the same
+searches on the LDUT schematic and the kit latch
+([doc/cells/ldutlatch.rst](doc/cells/ldutlatch.rst)).
+
 `views/lib/` and `views/verilog/` hold the committed copies, which
 `signoff run` compares with a fresh build. The kit comparison is in
 [doc/comparison.rst](doc/comparison.rst).
