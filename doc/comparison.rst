@@ -15,7 +15,8 @@ Inverter
 5 % of input capacitance. Delay, energy and leakage agree within 1 %.
 
 The table comes from ``char/characterise.tcl`` run on both extracted
-netlists by ``make compare`` at commit 444b649, at one point of the grid
+netlists by ``char/compare.tcl`` (``make compare``) at commit 6575aba, with
+the same figures as the run at commit 444b649, at one point of the grid
 (input slew 0.0966 ns from 20 % to 80 %, load 0.078 pF). Energy is the
 rise plus fall energy drawn from the supply, less leakage and the load's
 C V^2, and the input capacitance is the mean of the rising and falling
@@ -56,8 +57,29 @@ The DICE latch takes three times the area of the kit latch. Of its
 18.24 um width, the two rings with their devices take 10.85 um and the
 clock inverters, whose three-finger PMOS set its least critical charge
 (``doc/cells/dicelatch.rst``), 3.36 um; the output inverter and the spacers
-that put the pins on tracks take the rest. Its delay and power are not compared yet,
-because the characteriser has no latch tables.
+that put the pins on tracks take the rest.
+
+The latch constraints below come from ``char/characterise.tcl`` on both
+extracted netlists, through the same searches (``char/constraints.tcl``),
+from a run of ``char/compare.tcl`` (the characteriser's half of ``make compare``) at commit 6575aba, beside the values of the
+kit's own Liberty for ``sg13g2_dlhq_1``. The setup rule puts the kit
+latch's rising-D setup at the slow corner at 157 ps, between its metastable
+point (148 ps, from a probe outside the project) and its Liberty (159 ps);
+for falling D the figure is 61 ps, between 50 ps and 76 ps. The hold figures
+are longer than the kit's Liberty because the rule holds every storage node,
+not Q alone, within 10 % of the supply. The DICE latch's setup and pulse
+width are about those of the kit latch at the fastest slews, and its D to Q
+and GATE to Q delays are 10 % to 15 % shorter. It leaks about twice as much
+as the kit latch.
+
+.. include:: generated/latch_comparison.rst
+
+The DICE latch's setup grows with the GATE slew much faster than the kit
+latch's: at a GATE slew of 2.5 ns the rising-D setup is 1.17 ns at
+``typ_1p20V_25C`` (``views/lib/``), against 0.14 ns in the kit's Liberty.
+Its transmission gates are driven by GATE and by two inverted copies, so a
+slow closing edge weakens the write well before GATE crosses half the
+supply.
 
 Critical charge
 ---------------

@@ -210,3 +210,20 @@ meets the column of another; Magic's LEF writer makes the Metal2 of the
 The drains of every declared pair are at least 1.44 um apart; the ring
 deck measured 1.90 um for the neighbours across the gap of a ring, 2.80 um
 for ``X1`` and ``X2`` across the shared bar, and more for the rest.
+
+Timing
+------
+
+The Liberty in ``views/lib/`` holds the DICE latch as a ``latch (IQ,IQN)``
+cell with D to Q and GATE to Q arcs, the ``setup_falling`` and
+``hold_falling`` tables of D and the ``min_pulse_width`` of GATE, from
+``char/characterise.tcl`` on the extracted netlist. At the fastest slews of
+the constraint grid (0.0186 ns on D and GATE) the setup is 87 ps and 88 ps
+(D rising and falling) at ``typ_1p20V_25C`` and 136 ps for both edges at
+``slow_1p08V_125C``, and the pulse width of GATE is 85 ps and 134 ps. The
+setup grows quickly with the GATE slew, because the transmission gates are
+driven by GATE and by its inverted copies, so a slow closing edge weakens
+the write before GATE crosses half the supply. The hold grows with the D
+slew, because the rule holds X0 to X3 within 10 % of the supply and the
+open transmission gates pass the start of a slow D edge to them. The kit
+comparison is in ``doc/comparison.rst``.

@@ -101,6 +101,15 @@ stands in for that, and a row whose reason starts with 'tool:' says so.
 The planted fault `tests/faults/ring_contact.patch` removes one ring
 contact of `tilco_celem2_1` and must make `make rules` fail on `ring.tie`.
 
+`logic`, `liberty` and `arcs` pass for the three drawn cells, with one
+exception. `signoff`'s hold check on a latch watches only Q, so on the DICE
+latch it finds three hold entries more than 30 % longer than where Q alone
+is undisturbed. The project's hold rule also holds every storage node
+within 10 % of the supply, and at those points a storage node already
+leaves its value (X0 dips by 16 % of the supply at the slow corner). The
+three items stand in a pending row whose reason starts with 'tool:', and
+the project's rule is kept.
+
 ## Ring rule deck
 
 `rules/rings.drc` checks that every NMOS and PMOS that drives a storage node
