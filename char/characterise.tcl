@@ -28,14 +28,10 @@ proc char::grid {cell corner} {
     if {![regexp {_(\d+)$} $cell -> drive]} {
         error "$cell: no drive in the cell name"
     }
-    set path [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib \
-        sg13g2_stdcell_[dict get $corner name].lib]
-    if {![file readable $path]} {
-        error "$cell: no kit Liberty $path"
+    if {[catch {corners::kit_liberty $corner} found]} {
+        error "$cell: $found"
     }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    lassign $found path text
     set start [string first "cell (sg13g2_inv_$drive)" $text]
     if {$start < 0} {
         error "$cell: $path has no sg13g2_inv_$drive"

@@ -412,15 +412,7 @@ proc constraint::table {context kind edge d_slews g_slews folder} {
 # Constraint grid of the kit's Liberty at a corner: the 4 by 4 template
 # and the pulse-width template
 proc constraint::grid {corner} {
-    global env
-    set path [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib \
-        sg13g2_stdcell_[dict get $corner name].lib]
-    if {![file readable $path]} {
-        error "no kit Liberty $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    lassign [corners::kit_liberty $corner] path text
     if {![regexp {lu_table_template \(CONSTRAINT_4x4\) \{[^\}]*index_1 \("([^"]+)"\);\s*index_2 \("([^"]+)"\)} \
             $text -> first second]} {
         error "$path has no CONSTRAINT_4x4 template"

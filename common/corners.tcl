@@ -48,3 +48,17 @@ proc corners::header {corner dir} {
     close $handle
     return $path
 }
+
+# Text of the kit's Liberty at a corner
+proc corners::kit_liberty {corner} {
+    global env
+    set path [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib \
+        sg13g2_stdcell_[dict get $corner name].lib]
+    if {![file readable $path]} {
+        error "no kit Liberty $path"
+    }
+    set handle [open $path r]
+    set text [::read $handle]
+    close $handle
+    return [list $path $text]
+}
