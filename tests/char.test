@@ -121,7 +121,8 @@ test char-ngspice-error "an ngspice error names the cell, the table and the poin
 # Second opinions on the built Liberty
 
 set liberty build/lib/tilco_typ_1p20V_25C.lib
-exec make -s $liberty 2>@1
+puts "building the Liberty files, both corners"
+exec make -s $liberty >@stdout 2>@stderr
 
 # Hand-written deck of tilco_inv_2 at 1.2 V and 25 C: a pulse on A with
 # 0.29 ns edges (0.174 ns from 20 % to 80 %) into 0.078 pF
