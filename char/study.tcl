@@ -120,8 +120,28 @@ proc study::table {rows source} {
     return [join $lines \n]
 }
 
-# The LDUT schematic and the kit latch, extracted, at both corners
+# One netlist at both corners, printed as "corner figure = value" lines
+proc study::one {cell netlist spec_path} {
+    set build [file normalize [file join build study [file rootname [file tail $netlist]]]]
+    file mkdir [file join $build extracted]
+    set text [cellnet::read [file normalize $netlist] $cell]
+    file copy -force $netlist [file join $build extracted $cell.spice]
+    foreach corner [corners::read] {
+        set result [corner $cell $spec_path $corner $build]
+        foreach {kind edge} {setup rise setup fall hold rise hold fall width write1 width write0 delay rise delay fall} {
+            puts [format "%s %s_%s_ps = %.1f" [dict get $corner name] $kind $edge \
+                [expr {[dict get $result $kind $edge] * 1e3}]]
+        }
+    }
+}
+
+# The LDUT schematic and the kit latch, extracted, at both corners; or,
+# given a cell, a netlist and a spec file, that netlist alone
 proc study::main {arguments} {
+    if {[llength $arguments] == 3} {
+        one {*}$arguments
+        return
+    }
     set build build
     set cdl [file join $build cdl tilco_ldutlatch_1.cdl]
     netlist $cdl [file join $build study schematic extracted tilco_ldutlatch_1.spice]

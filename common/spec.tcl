@@ -4,7 +4,7 @@ package require yaml
 
 namespace eval spec {
     variable keys {
-        cell function kind inputs outputs storage sensitive pairs rings ties
+        cell function kind inputs outputs storage sensitive pairs rings ties hardened_setup
     }
     variable required {cell function kind inputs outputs storage sensitive pairs rings ties}
     variable kinds {combinational celement latch clockgate clockmux tie tap fill}
@@ -102,6 +102,26 @@ proc spec::read {path} {
         foreach node $pair {
             if {$node ni [dict get $data storage]} {
                 error "$path: pair node $node is not a storage node"
+            }
+        }
+    }
+
+    # Hardened setup of a latch: corner to D edge to lead in ns, with the
+    # run that found it
+    if {[dict exists $data hardened_setup]} {
+        set stated [dict get $data hardened_setup]
+        if {[dict get $data kind] ne "latch" || ![is_dict $stated]} {
+            error "$path: hardened_setup must map corners to the leads of a latch"
+        }
+        dict for {corner entry} $stated {
+            if {![is_dict $entry] || [lsort [dict keys $entry]] ne {fall rise run}} {
+                error "$path: hardened_setup of $corner must give rise, fall and run"
+            }
+            foreach edge {rise fall} {
+                set lead [dict get $entry $edge]
+                if {![string is double -strict $lead] || $lead <= 0} {
+                    error "$path: hardened_setup of $corner, $edge: '$lead' is not a lead in ns"
+                }
             }
         }
     }

@@ -41,10 +41,10 @@ proc bench::options {script arguments} {
     global env inject_dir
     set cell [lindex $arguments 0]
     if {$cell eq "" || [string index $cell 0] eq "-"} {
-        error "usage: tclsh $script CELL ?-spec FILE? ?-netlist FILE? ?-header FILE? ?-dir DIR? ?-vdd V? ?-nodes LIST? ?-every-state? ?-jobs N? ?-charge FC? ?-corner NAME?"
+        error "usage: tclsh $script CELL ?-spec FILE? ?-netlist FILE? ?-header FILE? ?-dir DIR? ?-vdd V? ?-nodes LIST? ?-every-state? ?-edge? ?-find-edge? ?-jobs N? ?-charge FC? ?-corner NAME?"
     }
     set options [dict create cell $cell spec {} netlist {} header {} dir {} vdd {} \
-        nodes {} every 0 jobs {} charge {} corner {}]
+        nodes {} every 0 jobs {} charge {} corner {} edge {}]
     set rest [lrange $arguments 1 end]
     while {[llength $rest]} {
         set rest [lassign $rest flag]
@@ -58,6 +58,12 @@ proc bench::options {script arguments} {
             }
             -every-state {
                 dict set options every 1
+            }
+            -edge {
+                dict set options edge check
+            }
+            -find-edge {
+                dict set options edge find
             }
             default {
                 error "$cell: unknown option $flag"

@@ -167,12 +167,69 @@ proc compare::sweep {folder corner vdd node state bracket} {
     }
 }
 
-proc compare::main {} {
+# Figures printed by a bench run, from its command log
+proc compare::figures {folder} {
+    set path [file join $folder command.log]
+    if {![file readable $path]} {
+        error "no command log in $folder"
+    }
+    set handle [open $path r]
+    set values [spice::values [read $handle]]
+    close $handle
+    return $values
+}
+
+# Hardened setup of a latch at every corner by its bisection bench, written
+# into its spec file with the run that found it
+proc compare::hardened {cell commit} {
+    set lines {}
+    foreach corner [corners::read] {
+        set name [dict get $corner name]
+        set values [figures [simulate ${cell}_hardened $name]]
+        set entry {}
+        foreach edge {rise fall} {
+            set key hardened_setup_${edge}_ns
+            if {![dict exists $values $key]} {
+                error "${cell}_hardened at $name printed no $key"
+            }
+            lappend entry "$edge: [dict get $values $key]"
+        }
+        lappend lines "  $name: \{[join $entry {, }], run: \"signoff sim ${cell}_hardened at $commit\"\}"
+    }
+
+    # The key stays last in the file, so that it can be replaced whole
+    set path cells/$cell/$cell.yaml
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set start [string first "\nhardened_setup:" $text]
+    if {$start >= 0} {
+        set text [string range $text 0 $start]
+    } else {
+        set text [string trimright $text \n]\n
+    }
+    append text "hardened_setup:\n[join $lines \n]\n"
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    spec::read $path
+    puts "wrote the hardened setup of $cell into $path"
+}
+
+proc compare::main {arguments} {
     variable config
     variable limits
     variable kit
     variable margin
     set commit [generated::label]
+
+    # Only the hardened setup of the named latches
+    if {[lindex $arguments 0] eq "-hardened"} {
+        foreach cell [lrange $arguments 1 end] {
+            hardened $cell $commit
+        }
+        return
+    }
     set spec [spec::read [file join $::inject_dir .. common kit $kit.yaml]]
     set storage [dict get $spec storage]
 
@@ -214,6 +271,11 @@ proc compare::main {} {
         lappend lines [format "%s %.2f %g %.1f" $corner $charge $margin [expr {$charge * $margin}]]
     }
     generated::write [file join $::inject_dir qpair.txt] [join $lines \n]
+
+    # Hardened setup of the latches
+    foreach cell {tilco_dicelatch_1} {
+        hardened $cell $commit
+    }
 }
 
-pool::as_script [info script] compare::main
+pool::as_script [info script] {compare::main $argv}

@@ -1,6 +1,8 @@
 # Critical charge of every node of one cell
 
 source [file join [file dirname [file normalize [info script]]] bench.tcl]
+source [file join $inject_dir pairs.tcl]
+source [file join $inject_dir edge.tcl]
 
 # Search one net in every state, in a session of its own
 proc node_task {context controls net} {
@@ -113,7 +115,62 @@ proc main {arguments} {
     }
     puts "struck_nodes = [llength $nets]"
     puts "above_qmax_nodes = $above"
+
+    # Strikes at the closing edge after a write, with every net above the
+    # pair charge and every declared pair that recovers
+    if {[dict get $options edge] ne ""} {
+        edge_step $context $controls $nets $results
+    }
     bench::closing $started
+}
+
+proc edge_step {context controls nets results} {
+    global inject_dir
+    set options [dict get $context options]
+    set cell [dict get $context cell]
+    if {[dict get $context spec kind] ne "latch"} {
+        error "$cell: the edge step needs a latch"
+    }
+    set charge [dict get $options charge]
+    if {$charge eq ""} {
+        set charge [pair_charge [file join $inject_dir qpair.txt] [dict get $options corner]]
+    }
+    set strong {}
+    set weak {}
+    foreach net $nets result $results {
+        set qcrit [dict get $result qcrit]
+        if {$qcrit eq "" || $qcrit > $charge} {
+            lappend strong $net
+        } else {
+            lappend weak $net
+        }
+    }
+    puts "edge strike set: [llength $strong] nets above $charge fC; left out: [expr {[llength $weak] ? [join $weak {, }] : {none}}]"
+
+    # Declared pairs again, in this run
+    set recovered {}
+    set lost {}
+    set tasks [lmap pair [dict get $context spec pairs] {list pair_task $context $controls $pair $charge}]
+    foreach result [pool::run $tasks [dict get $options jobs]] {
+        set pair [dict get $result pair]
+        if {[dict get $result recovered]} {
+            lappend recovered [lmap node $pair {cellnet::find [dict get $context netlist] $node}]
+        } else {
+            lappend lost "<[join $pair {, }]>"
+        }
+    }
+    puts "edge strike set: [llength $recovered] recovered pairs; left out: [expr {[llength $lost] ? [join $lost {, }] : {none}}]"
+
+    if {[dict get $options edge] eq "find"} {
+        foreach new {1 0} edge {rise fall} {
+            set lead [edge::find $context $strong $recovered $charge $new]
+            puts [format "hardened_setup_%s_ns = %.4g" $edge $lead]
+        }
+        return
+    }
+    dict for {name value} [edge::check $context $strong $recovered $charge] {
+        puts "$name = $value"
+    }
 }
 
 pool::as_script [info script] {main $argv}

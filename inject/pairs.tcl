@@ -68,7 +68,7 @@ proc pair_task {context controls pair charge} {
     return $result
 }
 
-proc main {arguments} {
+proc pairs_main {arguments} {
     global inject_dir
     set options [bench::options pairs.tcl $arguments]
     set context [bench::setup $options]
@@ -125,4 +125,4 @@ proc main {arguments} {
     bench::closing $started
 }
 
-pool::as_script [info script] {main $argv}
+pool::as_script [info script] {pairs_main $argv}

@@ -7,7 +7,7 @@ namespace eval ldut {
     variable lines {}
     variable index 0
 
-    # Widths in um; every length is 0.13 um
+    # Widths in um; a role's length in um is ROLE_l where it is not 0.13 um
     variable size
     array set size {
         clock_n 0.42 clock_p 0.64
@@ -20,19 +20,37 @@ namespace eval ldut {
     }
 }
 
-proc ldut::device {kind drain gate source {width 0.42}} {
+proc ldut::device {kind drain gate source {width 0.42} {length 0.13}} {
     variable lines
     variable index
     set bulk [expr {$kind eq "n" ? "VSS" : "VDD"}]
     set model [expr {$kind eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
-    lappend lines [format "XM%d %s %s %s %s %s w=%gu l=0.13u ng=1" \
-        [incr index] $drain $gate $source $bulk $model $width]
+    lappend lines [format "XM%d %s %s %s %s %s w=%gu l=%gu ng=1" \
+        [incr index] $drain $gate $source $bulk $model $width $length]
+}
+
+proc ldut::length {role} {
+    variable size
+    if {[info exists size(${role}_l)]} {
+        return $size(${role}_l)
+    }
+    return 0.13
 }
 
 proc ldut::inverter {in out role} {
     variable size
-    device n $out $in VSS $size(${role}_n)
-    device p $out $in VDD $size(${role}_p)
+    device n $out $in VSS $size(${role}_n) [length $role]
+    device p $out $in VDD $size(${role}_p) [length $role]
+}
+
+# Clocked inverter, driving only while pgate is low and ngate high; the
+# clock devices are next to the output
+proc ldut::tristate {in out pgate ngate role} {
+    variable size
+    device p ${out}_p $in VDD $size(${role}_p) [length $role]
+    device p $out $pgate ${out}_p $size(${role}_p) [length $role]
+    device n ${out}_n $in VSS $size(${role}_n) [length $role]
+    device n $out $ngate ${out}_n $size(${role}_n) [length $role]
 }
 
 # Transmission gate from a to b, on when ngate is high and pgate low
@@ -71,7 +89,7 @@ proc ldut::clocked {a b gate gate_b out} {
     device n $out $gate ${out}_n1 $size(output_n)
 }
 
-proc ldut::write {name title} {
+proc ldut::write {name title {extra {}}} {
     variable lines
     variable index
     set path [file join [file dirname [info script]] $name.spice]
@@ -92,7 +110,7 @@ proc ldut::write {name title} {
     puts $handle "kind: latch"
     puts $handle "inputs: \[D, GATE\]"
     puts $handle "outputs: \[Q\]"
-    puts $handle "storage: \[S1, S2, S3, S4, S5, S1b, S2b, S4b\]"
+    puts $handle "storage: \[[join [concat {S1 S2 S3 S4 S5 S1b S2b S4b} $extra] {, }]\]"
     puts $handle "sensitive: \[\]"
     puts $handle "pairs:"
     foreach pair {{S1 S2} {S1 S3} {S1 S4} {S1 S5} {S2 S5} {S2 S4} {S3 S4} {S3 S5} {S2 S3} {S4 S5}} {
@@ -152,9 +170,83 @@ proc ldut::repair {{name ldut_repair} {feed S4} {clocks {ckb1 ckb2}} {s4 narrow}
     write $name "LDUT repair: Q into the module's C-elements, S3 from $feed in hold, clock from [join [lsort -unique $clocks] { and }]"
 }
 
+# Run a script with some entries of the size table changed
+proc ldut::resized {changes script} {
+    variable size
+    set saved [array get size]
+    array set size $changes
+    try {
+        uplevel 1 $script
+    } finally {
+        array unset size
+        array set size $saved
+    }
+}
+
+# Direct write: D also writes S4, and the module's third input is X,
+# which follows D while GATE is high and Q in hold. Options are
+# s3_from_s4b (S3 driven from S4b in hold, not joined to S4), q_written
+# (Q written from D, the Q stage a plain C-element) and tristate (module
+# inverters off while GATE is high).
+proc ldut::direct {name title options {changes {}}} {
+    resized $changes {
+        inverter GATE ckb1 clock
+        inverter GATE ckb2 clock
+
+        # Write gates; a strike on either clock copy must leave X or two
+        # of S1, S2 and S4 unwritten, so X is written on ckb2 with S3
+        gate D S1 GATE ckb1 write
+        gate D S2 GATE ckb1 write
+        gate D S4 GATE ckb1 write
+        gate D S3 GATE ckb2 write
+        gate D X GATE ckb2 hold
+        gate Q X ckb1 GATE hold
+        if {"q_written" in $options} {
+            gate D Q GATE ckb2 write
+        }
+
+        # S3 in hold
+        if {"s3_from_s4b" in $options} {
+            tristate S4b S3 GATE ckb2 hold
+        } else {
+            gate S4 S3 ckb2 GATE hold
+        }
+
+        # Self-recovery module
+        foreach {out inputs node} {S1b {S2 S4 X} S1 S2b {S1 S4 X} S2 S4b {S1 S2 X} S4} {
+            celement $inputs $out module
+            if {"tristate" in $options} {
+                tristate $out $node GATE ckb2 narrow
+            } else {
+                inverter $out $node narrow
+            }
+        }
+
+        # Output
+        celement {S2 S3} S5 element
+        if {"q_written" in $options} {
+            celement {S5 S4b} Q output
+        } else {
+            clocked S5 S4b GATE ckb2 Q
+        }
+    }
+    write $name $title X
+}
+
 ldut::reading ldut_reading_a "LDUT reading A: S3 precharged from D and floating in hold"
 ldut::reading ldut_reading_b "LDUT reading B: S3 fed back from Q in hold" Q
 ldut::repair
 ldut::repair ldut_repair_q Q
 ldut::repair ldut_repair_one_clock S4 {ckb ckb}
 ldut::repair ldut_repair_wide_s4 S4 {ckb1 ckb2} module
+
+# Direct-write variants
+set direct_sizes {write_p 1.12 narrow_l 0.26}
+ldut::direct ldut_x52 "LDUT x52: D writes S4 and X, X into the module's C-elements" \
+    {} $direct_sizes
+ldut::direct ldut_x54 "LDUT x54: as x52, S3 from a clocked inverter of S4b in hold" \
+    {s3_from_s4b} $direct_sizes
+ldut::direct ldut_x54q "LDUT x54q: as x54, Q written from D, Q stage a C-element" \
+    {s3_from_s4b q_written} $direct_sizes
+ldut::direct ldut_x54q_tri "LDUT x54q_tri: as x54q, module inverters off while GATE is high" \
+    {s3_from_s4b q_written tristate} $direct_sizes
