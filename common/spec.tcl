@@ -230,3 +230,36 @@ proc spec::check {path netlist_path} {
     }
     return $data
 }
+
+# Transistors whose source and drain are the two nodes of one declared
+# pair, which no layout can hold at the pair spacing; returns one line
+# for each
+proc spec::pair_channels {spec path} {
+    set cell [dict get $spec cell]
+    if {![file readable $path]} {
+        error "$path: no such netlist"
+    }
+    set handle [open $path r]
+    set text [::read $handle]
+    close $handle
+    set inside 0
+    set found {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq $cell}]
+            continue
+        }
+        if {!$inside || ![regexp {^[mx]} $first] || ![regexp -nocase {(nmos|pmos)} [lindex $words 5]]} {
+            continue
+        }
+        lassign [lrange $words 1 3] drain gate source
+        foreach pair [dict get $spec pairs] {
+            if {[lsort -nocase [list $drain $source]] eq [lsort -nocase $pair]} {
+                lappend found "[lindex $words 0] joins [join $pair { and }] through its channel"
+            }
+        }
+    }
+    return $found
+}

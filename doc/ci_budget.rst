@@ -89,6 +89,16 @@ C-element and the track file on a changed row), 9.6 s for ``make all``,
 5.9 s for ``make rules`` and 309.9 s for ``signoff run``, of which ``spec``
 took 284 s and ``arcs`` 268 s side by side.
 
+With the DICE latch's Liberty and its constraint searches, a run of
+``bash .ci/run`` in a clean clone of commit e26d1c2, held to 2 cores with
+``taskset -c 0,1``, took 1454 s: 1084.5 s for the tcltest suites (187
+cases; the characteriser's suite builds both Liberty files, constraint
+tables included, which ``make all`` then finds up to date), 10.9 s for
+``make all``, 6.4 s for ``make rules`` and 352.4 s for ``signoff run``, of
+which ``arcs`` took 311 s and ``spec`` 320 s side by side. Other work shared
+the machine's 8 cores during that run, including the two cores it was held
+to, so its times are upper bounds.
+
 Check groups of ``signoff run``
 -------------------------------
 
@@ -158,19 +168,28 @@ build machine:
      - 16.2, 16.3
      - 61 (``taskset -c 0,1``)
 
+With the DICE latch, ``make lib`` on the 8-core build machine (the tree of
+commit 6575aba) took 389 s of wall time and 1510 s of CPU time for both
+corners of the three laid-out cells. The DICE latch's constraint tables
+take most of it: each 4 by 4 table of setup or hold takes 170 to 240
+ngspice runs (about 11 a point, one of them the point's reference run) and
+100 to 105 s of one core, and the pulse-width row of 8 searches about 110
+runs. Five constraint tables, four delay tables and the leakage and
+capacitance runs make about 12 minutes of one core a corner, or about
+12.5 minutes on 2 cores for both corners.
+
 The C-element costs about three inverters, because each leakage state is
-held for 1 ms so that its stack nodes settle. On 2 cores a combinational
-cell of one or two arcs takes about 15 s and the C-element about 45 s for
-both corners. Of the sixteen cells, the tie, tap and fill cells have no
-arcs, and the inverter and buffer at drive 4 are about 1 minute together.
-The three latches and the clock gate add setup, hold and pulse-width tables
-of 4 by 4 points, each found in about 4 secant steps, beside their 7 by 7
-delay tables. At about three times the C-element each, they take about
-12 minutes, and the clock multiplexer about 2 minutes. Sixteen cells are
-therefore projected at about 16 minutes on 2 cores, over the 14-minute
-line of the plan. ``signoff/pending`` holds this as
-``ci:characterisation_budget``; the constraint tables that decide it are
-not written yet.
+held for 1 ms so that its stack nodes settle. Of the sixteen cells, the
+tie, tap and fill cells have no arcs, and the inverter and buffer at drive
+4 are about 1 minute together on 2 cores. Each latch and the clock gate
+cost about as much as the DICE latch, 12 minutes of one core a corner, so
+the LDUT latch and the clock gate add about 12 minutes on 2 cores, and
+sixteen cells are projected at about 26 minutes on 2 cores, over the
+14-minute line of the plan. ``signoff/pending`` holds this as
+``ci:characterisation_budget``. The searches can be cut without dropping a
+point: a reference run shared by the points of one table row, a step limit
+of 10 ps in place of 5 ps, and seeds from the neighbouring table as well as
+the neighbouring point.
 
 Upset injection
 ---------------

@@ -143,6 +143,39 @@ over. Other nodes of the kit latch (``Q``, ``db`` and the stack nodes) do not
 set Qpair, because a strike on them either never flips the stored value or
 flips it at a lower charge.
 
+Strikes at the closing edge
+---------------------------
+
+A latch written at its Liberty setup time is not yet hardened when GATE
+closes, because its redundant copies have not all taken the new value. The
+hardened setup is the least lead of the D edge over the closing GATE edge
+(50 % to 50 %) at which every strike of the strike set recovers. The strike
+set is every net whose single critical charge in the node bench of the same
+run is above Qpair, clock nodes included, and every declared pair that
+recovers there. Each strike delivers Qpair with its current's peak at the
+closing edge, and again with the peak 100 ps later. It pushes each net
+toward the value it held before the write, and a net whose value is the
+same before and after the write, such as a clock copy, is struck in both
+directions. A strike recovers when Q and every storage node are within 10 %
+of the supply of the values of an unstruck write far ahead, 4 ns after the
+closing edge. D and GATE ramp with the slews of the second point of the
+kit's constraint grid (0.51636 ns from 20 % to 80 %).
+
+``make compare`` finds the hardened setup of each corner and D edge by
+bisection in 8 steps between leads of 0 and 1.5 ns (the bench
+``CELL_hardened``, ``inject/nodes.tcl -find-edge``), after checking that
+every strike recovers at 1.5 ns and that one fails at 0. It writes the
+figures into the spec file's ``hardened_setup`` key with the run that found
+them. Inside ``signoff run`` the node bench of each latch (``-edge``)
+checks the stated figure: at the stated lead every strike recovers, and at
+0.9 times it at least one does not, so the figure is neither optimistic nor
+padded. It prints ``edge_misses_rise`` and ``edge_misses_fall`` (strikes
+that fail at the stated lead) and ``edge_tight_rise`` and
+``edge_tight_fall`` (1 where a strike fails at 0.9 times it), and the
+``[[spec]]`` rows of ``signoff/tilco.toml`` hold them to 0 and 1. A spec
+file without the figure stops the bench with an error. The nets and pairs
+left out of the strike set are printed.
+
 Running the benches
 -------------------
 
