@@ -73,4 +73,21 @@ foreach file [lsort [glob -nocomplain cells/*/*.yaml]] {
     } -result $cell
 }
 
+# No transistor across a declared pair (review R19)
+test spec-pair-channel-case "a hold gate from one node of a pair to the other is found" -body {
+    spec::pair_channels [spec::read $cases/pair_channel/case_latch.yaml] $cases/pair_channel/case_latch.cdl
+} -result {{MM4 joins S1 and S2 through its channel}}
+
+test spec-pair-channel-missing "a missing netlist is an error" -body {
+    spec::pair_channels [spec::read $cases/pair_channel/case_latch.yaml] $cases/pair_channel/nokit.cdl
+} -returnCodes error -match glob -result "*nokit.cdl: no such netlist"
+
+foreach path [lsort [glob -nocomplain [file join [file dirname [info script]] .. cells * *.yaml]]] {
+    set cell [file rootname [file tail $path]]
+    set cdl [file join [file dirname [info script]] .. views cdl $cell.cdl]
+    test spec-pair-channel-$cell "no transistor of $cell joins the two nodes of a declared pair" -body {
+        spec::pair_channels [spec::read $path] $cdl
+    } -result {}
+}
+
 cleanupTests
