@@ -41,15 +41,15 @@ proc bench::options {script arguments} {
     global env inject_dir
     set cell [lindex $arguments 0]
     if {$cell eq "" || [string index $cell 0] eq "-"} {
-        error "usage: tclsh $script CELL ?-spec FILE? ?-netlist FILE? ?-header FILE? ?-dir DIR? ?-vdd V? ?-nodes LIST? ?-every-state? ?-edge? ?-find-edge? ?-jobs N? ?-charge FC? ?-corner NAME?"
+        error "usage: tclsh $script CELL ?-spec FILE? ?-netlist FILE? ?-header FILE? ?-dir DIR? ?-vdd V? ?-nodes LIST? ?-every-state? ?-edge? ?-find-edge? ?-jobs N? ?-charge FC? ?-corner NAME? ?-extra {NODE:NODE ...}?"
     }
     set options [dict create cell $cell spec {} netlist {} header {} dir {} vdd {} \
-        nodes {} every 0 jobs {} charge {} corner {} edge {}]
+        nodes {} every 0 jobs {} charge {} corner {} edge {} extra {}]
     set rest [lrange $arguments 1 end]
     while {[llength $rest]} {
         set rest [lassign $rest flag]
         switch -- $flag {
-            -spec - -netlist - -header - -dir - -vdd - -nodes - -jobs - -charge - -corner {
+            -spec - -netlist - -header - -dir - -vdd - -nodes - -jobs - -charge - -corner - -extra {
                 if {![llength $rest]} {
                     error "$cell: $flag needs a value"
                 }

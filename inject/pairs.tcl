@@ -122,6 +122,27 @@ proc pairs_main {arguments} {
             puts "$label: [join $misses]"
         }
     }
+
+    # Pairs outside the spec file, reported and never counted
+    set extra [lmap pair [dict get $options extra] {split $pair :}]
+    if {[llength $extra]} {
+        set tasks [lmap pair $extra {list pair_task $context $controls $pair $charge}]
+        set lost 0
+        foreach result [pool::run $tasks [dict get $options jobs]] {
+            if {![dict get $result recovered]} {
+                incr lost
+                set failed {}
+                dict for {state outcome} [dict get $result states] {
+                    if {![dict get $outcome recovered]} {
+                        lappend failed $state
+                    }
+                }
+                puts "undeclared pair <[join [dict get $result pair] {, }]> not recovered in [join $failed {, }]"
+            }
+        }
+        puts "undeclared_pairs = [llength $extra]"
+        puts "undeclared_lost = $lost"
+    }
     bench::closing $started
 }
 

@@ -159,13 +159,16 @@ the kit's `sg13g2_dlhq_1` at `qint` (17.2 fC). The C-element's least is
 the tables of both cells and Qpair are in
 [doc/hardening.rst](doc/hardening.rst).
 
-`tilco_ldutlatch_1` exists as a schematic. Its benches run on the schematic
-inside `signoff run` until the layout is drawn: it recovers from all ten
-declared pairs in every hold state at both corners (row
-`ldut_pairs_recovered`, at least 90 %), and no single strike upsets it below
-247 fC (row `ldut_least_qcrit`, at least the pair charge of 109.5 fC). The
-planted fault `tests/faults/ldut_feedback_cut.patch` cuts the feedback input
-of its output C-element and must make the first row fail.
+`tilco_ldutlatch_1` exists as a schematic of 54 transistors, chosen by the
+write-path study of [doc/cells/ldutlatch.rst](doc/cells/ldutlatch.rst). Its
+benches run on the schematic inside `signoff run` until the layout is
+drawn: it recovers from all ten declared pairs in every hold state at both
+corners (row `ldut_pairs_recovered`, at least 90 %), and no single strike
+upsets it below 897.7 fC (row `ldut_least_qcrit`, at least the pair charge
+of 109.5 fC). The pair bench also strikes the undeclared pair
+<S1b, S4b_p2> and prints it as a miss where it does not recover. The
+planted fault `tests/faults/ldut_feedback_cut.patch` cuts the feedback
+input X of the three module C-elements and must make the first row fail.
 
 `tilco_dicelatch_1` is drawn, and its node bench runs on its extracted
 netlist inside `signoff run`. Its storage nodes survive 1 pC; its least
