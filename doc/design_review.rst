@@ -12,8 +12,8 @@ setup search on the extracted DICE latch and ``sg13g2_dlhq_1``, and the
 findings of the fourth reading were worked by hand, not simulated. Each
 finding below has its fix and the test or run that covers it. "Pending"
 means that the test belongs to a part that is not built yet and that
-``signoff/pending`` holds its row. Every row from R19 on but R23 is
-pending until its part (latch characterisation, the LDUT write path, the toggle bench,
+``signoff/pending`` holds its row. Every row from R19 on but R19, R20
+and R23 is pending until its part (latch characterisation, the LDUT write path, the toggle bench,
 the datasheets or the clock gate) is built.
 
 .. list-table::
@@ -256,7 +256,10 @@ the datasheets or the clock gate) is built.
        its drain on the other. S3 is held from S4 by a gate whose output
        alone is on S3 (a clocked inverter from ``S4b``, for example), and the
        pair benches are run again before the layout is drawn.
-     - pending: ``ldut_pairs`` on the schematic after the change;
+     - ``spec-pair-channel-*`` of ``tests/spec.test`` on every cell's CDL,
+       with ``spec-pair-channel-case`` on a latch that has such a gate;
+       ``ldut_pairs`` and the node bench on the 54-transistor schematic,
+       where S3 is held by a clocked inverter from ``S4b``; pending:
        ``pair.space`` on the drawn LDUT latch
    * - R20
      - With the faster LDUT write path (net X, 52 transistors), the setup
@@ -275,8 +278,11 @@ the datasheets or the clock gate) is built.
        ``signoff run`` checks that every strike recovers at that lead and at
        least one fails at 0.9 times it. The toggle bench moves D a quarter
        period ahead, so that its rate respects the hardened setup.
-     - pending: ``CELL_edge`` for both latches at both corners; the hardened
-       setup in ``doc/comparison.rst``
+     - the edge check in the node bench of each latch (``-edge``, rows
+       ``dice_edge_*`` and ``ldut_edge_*`` at both corners), with
+       ``tests/edge.test`` (a figure 30 % short fails, one 30 % long fails
+       the tightness check, a missing figure is an error); the hardened
+       setup found by ``make compare`` in each spec file
    * - R21
      - Datasheets built from the specification's table and the injection
        tables would find no inputs, because ``signoff run`` empties its

@@ -55,12 +55,12 @@ test ldut-readings-fresh "the committed readings are those that their generator 
     lsort $stale
 } -result {}
 
-test ldut-schematic-is-repair "the schematic of tilco_ldutlatch_1 holds the devices of the repair reading" -body {
+test ldut-schematic-is-chosen "the schematic of tilco_ldutlatch_1 holds the devices of the chosen write-path circuit" -body {
     exec make -s build/cdl/tilco_ldutlatch_1.cdl 2>@1
     set schematic [devices build/cdl/tilco_ldutlatch_1.cdl]
-    set repair [devices [file join $cases ldut_repair.spice]]
-    list [llength $schematic] [expr {$schematic eq $repair}]
-} -result {46 1}
+    set chosen [devices [file join $cases ldut_x54q.spice]]
+    list [llength $schematic] [expr {$schematic eq $chosen}]
+} -result {54 1}
 
 test ldut-spec-pairs "the spec file declares the ten pairs of S1 to S5, each pair once" -body {
     set spec [spec::read cells/tilco_ldutlatch_1/tilco_ldutlatch_1.yaml]
@@ -103,5 +103,35 @@ test ldut-repair "the repair recovers every pair" -body {
     lassign [reading_pairs ldut_repair] code output
     list $code [regexp {recovered_pct = 100.0} $output] [regexp {tolerated_pct = 100.0} $output]
 } -result {0 1 1}
+
+test ldut-chosen "the chosen write-path circuit recovers every pair" -body {
+    lassign [reading_pairs ldut_x54q] code output
+    list $code [regexp {recovered_pct = 100.0} $output] [regexp {tolerated_pct = 100.0} $output]
+} -result {0 1 1}
+
+# Schematic generator
+test ldut-schematic-generated "the committed schematic is the generator's output from the chosen deck" -body {
+    set path [file join $scratch generated.sch]
+    exec tclsh cells/tilco_ldutlatch_1/schematic.tcl [file join $cases ldut_x54q.spice] $path
+    set handle [open $path r]
+    set built [read $handle]
+    close $handle
+    set handle [open cells/tilco_ldutlatch_1/tilco_ldutlatch_1.sch r]
+    set committed [read $handle]
+    close $handle
+    expr {$built eq $committed}
+} -result 1
+
+test ldut-schematic-garbled "a deck whose device line cannot be read stops the generator" -body {
+    set deck [file join $scratch garbled.spice]
+    set handle [open $deck w]
+    puts $handle ".subckt nokit D GATE Q VDD VSS\nXM1 Q D VSS VSS nokit_nmos w=0.42u l=0.13u\n.ends"
+    close $handle
+    exec tclsh cells/tilco_ldutlatch_1/schematic.tcl $deck [file join $scratch garbled.sch]
+} -returnCodes error -match glob -result "*cannot read device line 'XM1 Q D VSS VSS nokit_nmos*"
+
+test ldut-schematic-missing "a missing deck stops the generator" -body {
+    exec tclsh cells/tilco_ldutlatch_1/schematic.tcl [file join $scratch nokit.spice] [file join $scratch missing.sch]
+} -returnCodes error -match glob -result "*no study deck*nokit.spice*"
 
 cleanupTests

@@ -11,13 +11,16 @@ The paper's schematic (Fig. 7) is missing from the copy the library starts
 from, so the netlist below is the library's own reconstruction, chosen by
 the pair strikes of ``doc/hardening.rst`` on the schematic.
 
-So far only the schematic exists. It recovers from every one of the ten
-declared pairs in every hold state at both corners, and no single strike
-upsets it below 247 fC, with 46 transistors against the 40 of the paper's
-Table 1.
+So far only the schematic exists. The cell's schematic is the
+54-transistor circuit of the write-path study at the end of this page,
+which writes in 116 ps (D rising) and 92 ps (D falling) at the slow corner,
+recovers from every one of the ten declared pairs in every hold state at
+both corners, and is upset by no single strike below 897.7 fC. The sections
+before the write-path study describe the 46-transistor repair that it
+starts from, as the record of the reconstruction.
 
-Circuit
--------
+Circuit of the first repair
+---------------------------
 
 .. list-table::
    :header-rows: 1
@@ -321,26 +324,290 @@ The rising setup time at the slow corner is thus between 0.7 and 1.0 ns,
 far longer than a plain latch's. The characteriser's search below
 measures it.
 
-Setup, hold and pulse width
----------------------------
+Write path
+----------
 
-``make study`` puts the schematic through the characteriser's own
-searches (``char/constraints.tcl``) at the fastest slews of the kit's
-constraint grid (0.0186 ns on D and GATE), with 1 fF on Q, beside the
-extracted ``sg13g2_dlhq_1`` in the same searches. Setup is judged by the
-10 % push-out of Q's arrival and by Q and every storage node (S1 to S5,
-S1b, S2b, S4b) ending right 5 ns after the closing edge. Hold is the least
-delay of a D move after the closing edge at which no judged node moves by
-more than 10 % of the supply toward the other rail. The table is
-``doc/generated/ldut_schematic_timing.rst``, written by ``char/study.tcl``
-with the run that made it.
+The first repair writes slowly, because TG1 and TG2 must overpower the
+module's output inverters until D has passed through S5 and Q and the
+module has followed. Its hold gate TG4 also joins S4 and S3, the two nodes
+of the declared pair <S3, S4>, through one channel, which no layout can
+hold at the pair spacing (review R19). The write-path study compares six
+circuits on the schematic, each a deck of ``tests/cases/ldut/`` written by
+``readings.tcl``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - circuit
+     - transistors
+     - change against the one before
+   * - ``ldut_repair``
+     - 46
+     - the first repair
+   * - ``ldut_x52``
+     - 52
+     - a fifth write gate writes S4 from D; the module's third input is a
+       net X, joined to D while GATE is high and to Q in hold; write PMOS
+       1.12 um wide; module output inverters at L = 0.26 um
+   * - ``ldut_x54``
+     - 54
+     - TG4 replaced by a clocked inverter from ``S4b`` that drives S3 in
+       hold, so that no channel joins two nodes of a pair
+   * - ``ldut_x54q``
+     - 54
+     - Q written from D through a gate while GATE is high, and the output
+       stage a plain C-element of S5 and ``S4b`` without its clock bypass
+   * - ``ldut_x54q_tri``
+     - 60
+     - the module's output inverters tri-stated while GATE is high
+   * - ``ldut_x54q_wide_write``
+     - 54
+     - write gates of 0.84 um and 1.40 um
+   * - ``ldut_x54q_long_module``
+     - 54
+     - module output inverters at L = 0.39 um
+
+Gates that write D into different nodes take different clock copies where
+one strike on a shared copy would write D into all of them. S1, S2 and S4
+are written on ``ckb1``, S3, X and Q on ``ckb2``. With S1, S2 and X on one
+copy, one strike on it would set all three inputs of the ``S4b``
+C-element and flip the module. The gate that holds X from Q takes its NMOS
+clock from ``ckb1``, so that a strike on ``ckb2`` that writes X does not
+also weaken its hold.
+
+Setup, hold and pulse width come from the characteriser's searches
+(``char/study.tcl``, the rule of the README's Liberty section) at the
+fastest slews of the constraint grid (0.0186 ns) with 1 fF on Q, the least
+critical charge from the node bench and the pairs from the pair bench at
+Qpair, all on the study decks. The runs were made on the tree of commit
+8fb6dec by ``build/ldut_study/run_study.sh`` and ``run_benches.sh`` (the
+timing on copies of the decks named with a ``_1`` drive suffix, and the
+benches with ``-jobs 4``). Times are in ps and charges in fC.
+
+.. list-table:: ``slow_1p08V_125C``
+   :header-rows: 1
+
+   * - circuit
+     - setup, D rising / falling
+     - hold, D rising / falling
+     - pulse width, writing 1 / 0
+     - D to Q, rising / falling
+     - pairs recovered
+     - least critical charge
+   * - ``ldut_repair``
+     - 1034 / 680
+     - 8 / 32
+     - 1057 / 699
+     - 387 / 274
+     - 10 of 10
+     - 247.5 at ``Q_p1``
+   * - ``ldut_x52``
+     - 228 / 262
+     - 10 / 60
+     - 281 / 277
+     - 345 / 265
+     - 10 of 10
+     - 131.3 at ``Q_p1``
+   * - ``ldut_x54``
+     - 238 / 259
+     - 12 / 61
+     - 292 / 274
+     - 342 / 261
+     - 10 of 10
+     - above 1000
+   * - ``ldut_x54q``
+     - 116 / 92
+     - 7 / 61
+     - 171 / 110
+     - 121 / 22
+     - 10 of 10
+     - 897.7 at ``Q_p1``
+   * - ``ldut_x54q_tri``
+     - 83 / 85
+     - 11 / 61
+     - 148 / 102
+     - 105 / 22
+     - 10 of 10
+     - 723.4 at ``Q_p1``
+   * - ``ldut_x54q_wide_write``
+     - 106 / 80
+     - 8 / 76
+     - 167 / 96
+     - 90 / 17
+     - 10 of 10
+     - 822.3 at ``Q_p1``
+   * - ``ldut_x54q_long_module``
+     - 109 / 90
+     - 7 / 62
+     - 164 / 107
+     - 116 / 22
+     - 10 of 10
+     - above 1000
+   * - ``sg13g2_dlhq_1``, extracted
+     - 157 / 61
+     - -48 / 4
+     - 136
+     - 278 / 245
+     - 
+     - 11.9 at ``qint``
+
+.. list-table:: ``typ_1p20V_25C``
+   :header-rows: 1
+
+   * - circuit
+     - setup, D rising / falling
+     - hold, D rising / falling
+     - pulse width, writing 1 / 0
+     - D to Q, rising / falling
+     - pairs recovered
+     - least critical charge
+   * - ``ldut_repair``
+     - 610 / 424
+     - 7 / 26
+     - 628 / 434
+     - 243 / 172
+     - 10 of 10
+     - 361.1 at ``Q_p1``
+   * - ``ldut_x52``
+     - 140 / 169
+     - 9 / 43
+     - 174 / 179
+     - 217 / 166
+     - 10 of 10
+     - 378.6 at ``Q_p1``
+   * - ``ldut_x54``
+     - 146 / 167
+     - 10 / 44
+     - 181 / 176
+     - 215 / 164
+     - 10 of 10
+     - above 1000
+   * - ``ldut_x54q``
+     - 70 / 61
+     - 7 / 45
+     - 107 / 72
+     - 76 / 17
+     - 10 of 10
+     - above 1000
+   * - ``ldut_x54q_tri``
+     - 58 / 57
+     - 9 / 45
+     - 94 / 68
+     - 66 / 16
+     - 10 of 10
+     - above 1000
+   * - ``ldut_x54q_wide_write``
+     - 72 / 55
+     - 7 / 55
+     - 106 / 65
+     - 56 / 14
+     - 10 of 10
+     - above 1000
+   * - ``ldut_x54q_long_module``
+     - 66 / 60
+     - 7 / 45
+     - 102 / 71
+     - 73 / 17
+     - 10 of 10
+     - above 1000
+   * - ``sg13g2_dlhq_1``, extracted
+     - 98 / 36
+     - -28 / 2
+     - 85
+     - 176 / 154
+     - 
+     - 17.1 at ``net9``
+
+The kit latch's row comes from ``make study`` (below) and its critical
+charge from ``doc/hardening.rst``. Writing Q from D is what closes the gap:
+``ldut_x52`` and ``ldut_x54`` still wait for the module before Q moves,
+while in the ``x54q`` circuits Q follows D through its own gate while GATE
+is high. Only ``ldut_repair`` and ``ldut_x52`` have a transistor across a
+declared pair. The ``x54q`` circuits meet every target of the write path at
+both corners: the larger setup of the two D edges at most the kit latch's
+larger one (157 ps slow, 98 ps typ), the larger D to Q at most the kit
+latch's (278 ps slow, 176 ps typ), ten of ten pairs, every single-node
+critical charge above Qpair, and at most 60 transistors. The cell takes
+``ldut_x54q``, the smallest of them that meets all targets. The Q write
+gate is driven from D directly, so D carries five write gates and the X
+gate, and the study's ideal D source makes the 22 ps falling D to Q
+optimistic; the Liberty of the drawn cell will give the delay with a real
+driver. The hold with D falling is about 61 ps at the slow corner in every
+``x54q`` circuit, against 32 ps in the first repair.
+
+X is not a storage node of the spec file. In hold it is joined to Q through
+a gate that stays on, so it holds no value of its own, and a strike on X
+is restored from Q at every charge up to 1 pC in every hold state
+(``ldut_x54q``, both corners), where every judged node also ends right.
+
+The schematic ``cells/tilco_ldutlatch_1/tilco_ldutlatch_1.sch`` is written
+from ``tests/cases/ldut/ldut_x54q.spice`` by
+``cells/tilco_ldutlatch_1/schematic.tcl``, which places every device and
+joins it by net labels. The planted fault ``ldut_feedback_cut`` now cuts
+the feedback input X of the three module C-elements and ties it on, so that
+each falls back to two inputs. On ``ldut_x54q`` at ``typ_1p20V_25C`` the
+latch then still holds in every control run and recovers 7 of 10 pairs,
+losing <S1, S2>, <S1, S4> and <S2, S4>, under the 90 % of the row.
+
+The undeclared pair <S1b, S4b_p2>, which a random draw of the review found
+not recovered on the first repair, is struck by the pair bench beside the
+declared pairs and printed, never counted. On the chosen circuit it is
+still not recovered in the states Q0 D0 and Q0 D1 at both corners (signoff
+runs of ``ldut_pairs``), a listed miss.
+
+Setup, hold and pulse width of the cell
+---------------------------------------
+
+``make study`` puts the cell's schematic through the same searches beside
+the extracted ``sg13g2_dlhq_1``, judged on Q and the eight storage nodes of
+the spec file. The table is ``doc/generated/ldut_schematic_timing.rst``,
+written by ``char/study.tcl`` with the run that made it.
 
 .. include:: ../generated/ldut_schematic_timing.rst
 
-At the slow corner the rising-D setup of the schematic is 1034 ps against
-157 ps for the kit latch by the same search, so the write path must change
-before the layout is drawn (``ldut:setup`` in ``signoff/pending``). The
-falling-D setup (680 ps) and the pulse width of GATE (1057 ps) come from
-the same slow write through the module's narrow output inverters. Hold is
-within 35 ps of zero for both D edges. D to Q is 387 ps and 274 ps, against
-278 ps and 245 ps for the kit latch.
+Hardened setup
+--------------
+
+A write at the Liberty setup is not yet hardened when GATE closes
+(``doc/hardening.rst``). ``make compare`` finds the hardened setup of the
+cell by bisection at the second point of the constraint grid (D and GATE
+slews of 0.51636 ns), and writes it into the spec file. The strike set is
+every one of the 30 struck nets, each above Qpair, and the ten pairs.
+
+.. list-table:: Hardened setup at D and GATE slews of 0.51636 ns (ps), D rising / falling
+   :header-rows: 1
+
+   * - circuit
+     - ``typ_1p20V_25C``
+     - ``slow_1p08V_125C``
+   * - ``tilco_ldutlatch_1`` (``ldut_x54q``)
+     - 510 / 545
+     - 609 / 627
+   * - ``ldut_x54q_tri``
+     - 434 / 504
+     - 545 / 592
+   * - ``ldut_x54q_long_module``
+     - 492 / 533
+     - 598 / 621
+   * - twice the larger setup of ``sg13g2_dlhq_1`` by the same search
+     - 387
+     - 557
+
+The cell's figures are those of its spec file, from ``signoff sim
+tilco_ldutlatch_1_hardened`` on the tree of commit 02c48aa with the pair
+bench's undeclared-pair option and the study generator's resizing calls
+uncommitted (neither enters the run). The two other circuits were searched
+by ``inject/nodes.tcl -find-edge`` on their study decks at the same commit
+(``-jobs 2``, with X among the judged nodes). The kit latch's setup at the
+same grid point is 193 ps (typ) and 279 ps (slow), from ``char/compare.tcl``
+at commit 6575aba.
+
+None of the three meets the target of at most twice the kit latch's larger
+setup. The tri-stated module comes nearest (592 ps against 557 ps at the
+slow corner) at 60 transistors, and the longer module inverters gain 10 to
+20 ps. The window is set by the module's C-elements and their narrow
+inverters settling after the write, not by Q, so the three circuits differ
+little. ``signoff/pending`` holds the figures (``ldut:hardened_setup``).
+Every strike of the set recovers at the stated leads and at least one
+fails at 0.9 times them, at both corners and D edges (rows
+``ldut_edge_*`` of ``signoff run``, on the schematic).

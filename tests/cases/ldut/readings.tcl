@@ -7,7 +7,7 @@ namespace eval ldut {
     variable lines {}
     variable index 0
 
-    # Widths in um; a role's length in um is ROLE_l where it is not 0.13 um
+    # Widths in um, and ROLE_l for a length other than 0.13 um
     variable size
     array set size {
         clock_n 0.42 clock_p 0.64
@@ -193,8 +193,10 @@ proc ldut::direct {name title options {changes {}}} {
         inverter GATE ckb1 clock
         inverter GATE ckb2 clock
 
-        # Write gates; a strike on either clock copy must leave X or two
-        # of S1, S2 and S4 unwritten, so X is written on ckb2 with S3
+        # Write gates. X and Q are written on ckb2, apart from S1, S2 and
+        # S4, because one strike that wrote D into all of them would flip
+        # the module. X is held from Q on ckb1, so a ckb2 strike does not
+        # also weaken that hold.
         gate D S1 GATE ckb1 write
         gate D S2 GATE ckb1 write
         gate D S4 GATE ckb1 write
@@ -250,3 +252,9 @@ ldut::direct ldut_x54q "LDUT x54q: as x54, Q written from D, Q stage a C-element
     {s3_from_s4b q_written} $direct_sizes
 ldut::direct ldut_x54q_tri "LDUT x54q_tri: as x54q, module inverters off while GATE is high" \
     {s3_from_s4b q_written tristate} $direct_sizes
+
+# Resizings of x54q
+ldut::direct ldut_x54q_wide_write "LDUT x54q_wide_write: x54q with write gates of 0.84/1.40 um" \
+    {s3_from_s4b q_written} {write_n 0.84 write_p 1.40 narrow_l 0.26}
+ldut::direct ldut_x54q_long_module "LDUT x54q_long_module: x54q with module inverters of L = 0.39 um" \
+    {s3_from_s4b q_written} {write_p 1.12 narrow_l 0.39}
