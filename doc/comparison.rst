@@ -81,6 +81,39 @@ Its transmission gates are driven by GATE and by two inverted copies, so a
 slow closing edge weakens the write well before GATE crosses half the
 supply.
 
+Hardened setup
+--------------
+
+The hardened setup is the least lead of D over the closing GATE edge at
+which every strike of the edge set recovers (``doc/hardening.rst``). It is
+found by ``make compare`` at D and GATE slews of 0.51636 ns and stated in
+each latch's spec file with its run. The kit latch has no such figure,
+because many of its nets are upset below Qpair; its functional setup at the
+same point is given for scale.
+
+.. list-table:: Hardened setup (ps), D rising / falling
+   :header-rows: 1
+
+   * - latch
+     - ``typ_1p20V_25C``
+     - ``slow_1p08V_125C``
+   * - ``tilco_dicelatch_1``
+     - 504 / 609
+     - 557 / 668
+   * - ``tilco_ldutlatch_1`` (schematic)
+     - 510 / 545
+     - 609 / 627
+   * - ``sg13g2_dlhq_1``, functional setup only
+     - 193 / 17
+     - 279 / 43
+
+The DICE latch's figures are at or below its functional setup at that point
+(507 ps and 679 ps at ``typ_1p20V_25C``), so for the DICE latch a write that
+meets the Liberty setup is also hardened. The LDUT latch's functional
+setup is only 70 ps and 61 ps at the fastest slews at ``typ_1p20V_25C``
+(``doc/cells/ldutlatch.rst``), but its module settles late after the write,
+so its hardened setup is about that of the DICE latch.
+
 Critical charge
 ---------------
 
