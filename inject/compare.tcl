@@ -273,7 +273,7 @@ proc compare::main {arguments} {
     generated::write [file join $::inject_dir qpair.txt] [join $lines \n]
 
     # Hardened setup of the latches
-    foreach cell {tilco_dicelatch_1} {
+    foreach cell {tilco_dicelatch_1 tilco_ldutlatch_1} {
         hardened $cell $commit
     }
 }

@@ -14,7 +14,7 @@ devices. The row template, its rule arithmetic and its ring rules are in
 |---|---|---|---|---|---|---|
 | `tilco_inv_2` | inverter, drive 2 | A Y | none | none | 4 sites, 1.92 um | layout, LVS, LEF, Liberty, Verilog |
 | `tilco_celem2_1` | static two-input C-element | A B Y | Y, Yb | ptap1 and ntap1 around all 14 devices | 11 sites, 5.28 um | layout, LVS, LEF, Liberty, Verilog, node bench |
-| `tilco_ldutlatch_1` | double-node-upset-tolerant latch, 46 transistors | D GATE Q | S1 to S5, S1b, S2b, S4b | ptap1 and ntap1 around their drivers | not drawn | schematic, node and pair benches on the schematic |
+| `tilco_ldutlatch_1` | double-node-upset-tolerant latch, 54 transistors | D GATE Q | S1 to S5, S1b, S2b, S4b | ptap1 and ntap1 around their drivers | not drawn | schematic, node and pair benches on the schematic |
 | `tilco_dicelatch_1` | DICE latch, 24 devices | D GATE Q | X0 to X3 | a ptap1 and an ntap1 ring for each half | 38 sites, 18.24 um | layout, LVS, LEF, Liberty, Verilog, node bench |
 
 All cells use `VDD` and `VSS` on Metal1 rails centred on the bottom and top
@@ -169,6 +169,16 @@ of 109.5 fC). The pair bench also strikes the undeclared pair
 <S1b, S4b_p2> and prints it as a miss where it does not recover. The
 planted fault `tests/faults/ldut_feedback_cut.patch` cuts the feedback
 input X of the three module C-elements and must make the first row fail.
+
+Each latch's spec file states its hardened setup, the least lead of D
+over the closing GATE edge at which every strike of the edge set (each net
+above Qpair, and each declared pair that recovers) delivered at the closing
+edge or 100 ps later still leaves the new value. `make compare` finds it by
+bisection, and the node bench of each latch checks it inside `signoff run`
+(rows `dice_edge_*` and `ldut_edge_*`): every strike recovers at the stated
+lead and one fails at 0.9 times it. The LDUT latch's figure misses its
+target of twice the kit latch's setup, which `signoff/pending` records
+([doc/cells/ldutlatch.rst](doc/cells/ldutlatch.rst)).
 
 `tilco_dicelatch_1` is drawn, and its node bench runs on its extracted
 netlist inside `signoff run`. Its storage nodes survive 1 pC; its least
