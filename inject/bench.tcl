@@ -316,6 +316,20 @@ proc bench::struck_deck {context targets path} {
     foreach port [dict get $context spec inputs] {
         lappend lines "vin_$port $port 0 {level_[string tolower $port]*[dict get $context vdd]}"
     }
+    lappend lines {*}[strike_sources $targets]
+    set conditions {}
+    set index 0
+    foreach net [dict get $context ports] {
+        lappend conditions "v($net)={ic[incr index]}"
+    }
+    lappend lines ".ic [join $conditions]"
+    spice::write $path $lines
+}
+
+# Strike sources of each target: one into the node from VDD and one out
+# of it to VSS, each behind a zero-volt source that measures its charge
+proc bench::strike_sources {targets} {
+    set lines {}
     set index 0
     foreach net $targets {
         incr index
@@ -325,13 +339,7 @@ proc bench::struck_deck {context targets path} {
             "idown$index $net sink$index EXP(0 {down$index*qs/(tf-tr)} {t0} {tr} {t0} {tf})" \
             "vsink$index sink$index 0 0"
     }
-    set conditions {}
-    set index 0
-    foreach net [dict get $context ports] {
-        lappend conditions "v($net)={ic[incr index]}"
-    }
-    lappend lines ".ic [join $conditions]"
-    spice::write $path $lines
+    return $lines
 }
 
 # A session on a struck deck, and the state it was last set to

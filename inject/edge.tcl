@@ -61,15 +61,7 @@ proc edge::deck {context targets ramps path} {
     lappend lines ".param [join $parameters]" \
         "vin_D D 0 PWL(0 {dold*$vdd} {dt1} {dold*$vdd} {dt1+${d_ramp}n} {dnew*$vdd})" \
         "vin_GATE GATE 0 PWL(0 $vdd {gt1} $vdd {gt1+${g_ramp}n} 0)"
-    set index 0
-    foreach net $targets {
-        incr index
-        lappend lines \
-            "vsource$index VDD source$index 0" \
-            "iup$index source$index $net EXP(0 {up$index*qs/(tf-tr)} {t0} {tr} {t0} {tf})" \
-            "idown$index $net sink$index EXP(0 {down$index*qs/(tf-tr)} {t0} {tr} {t0} {tf})" \
-            "vsink$index sink$index 0 0"
-    }
+    lappend lines {*}[bench::strike_sources $targets]
     spice::write $path $lines
 }
 
