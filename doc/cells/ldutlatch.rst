@@ -580,6 +580,15 @@ every one of the 30 struck nets, each above Qpair, and the ten pairs.
    * - circuit
      - ``typ_1p20V_25C``
      - ``slow_1p08V_125C``
+   * - ``ldut_repair``
+     - 1049 / 856
+     - 1477 / 1131
+   * - ``ldut_x52``
+     - 510 / 557
+     - 609 / 650
+   * - ``ldut_x54``
+     - 522 / 563
+     - 627 / 668
    * - ``tilco_ldutlatch_1`` (``ldut_x54q``)
      - 510 / 545
      - 609 / 627
@@ -596,18 +605,22 @@ every one of the 30 struck nets, each above Qpair, and the ten pairs.
 The cell's figures are those of its spec file, from ``signoff sim
 tilco_ldutlatch_1_hardened`` on the tree of commit 02c48aa with the pair
 bench's undeclared-pair option and the study generator's resizing calls
-uncommitted (neither enters the run). The two other circuits were searched
-by ``inject/nodes.tcl -find-edge`` on their study decks at the same commit
-(``-jobs 2``, with X among the judged nodes). The kit latch's setup at the
+uncommitted (neither enters the run). The other circuits were searched by
+``inject/nodes.tcl -find-edge`` on their study decks, ``ldut_x54q_tri`` and
+``ldut_x54q_long_module`` on the tree of commit 00facf4 with two jobs and
+the others on that of commit 3f4ca14 with one, with X among the judged
+nodes where a circuit has it. The kit latch's setup at the
 same grid point is 193 ps (typ) and 279 ps (slow), from ``char/compare.tcl``
 at commit 6575aba.
 
-None of the three meets the target of at most twice the kit latch's larger
-setup. The tri-stated module comes nearest (592 ps against 557 ps at the
+No circuit meets the target of at most twice the kit latch's larger
+setup. The fifth write gate and the module input X halve the first
+repair's figure, but writing Q from D does not move it (``ldut_x52`` and
+``ldut_x54q`` agree within 23 ps), because the window is set by the
+module's C-elements and their narrow inverters settling after the write,
+not by Q. The tri-stated module comes nearest (592 ps against 557 ps at the
 slow corner) at 60 transistors, and the longer module inverters gain 10 to
-20 ps. The window is set by the module's C-elements and their narrow
-inverters settling after the write, not by Q, so the three circuits differ
-little. ``signoff/pending`` holds the figures (``ldut:hardened_setup``).
+20 ps. ``signoff/pending`` holds the figures (``ldut:hardened_setup``).
 Every strike of the set recovers at the stated leads and at least one
 fails at 0.9 times them, at both corners and D edges (rows
 ``ldut_edge_*`` of ``signoff run``, on the schematic).
