@@ -99,6 +99,22 @@ which ``arcs`` took 311 s and ``spec`` 320 s side by side. Other work shared
 the machine's 8 cores during that run, including the two cores it was held
 to, so its times are upper bounds.
 
+With the LDUT latch's 54-transistor schematic and the edge check in the
+node benches of both latches, a run of ``bash .ci/run`` in a clean clone of
+commit 3f4ca14, held to 2 cores with ``taskset -c 0,1``, took 1602 s:
+1024.7 s for the tcltest suites (206 cases, with 413.7 s and 418.4 s for
+the two corners of the Liberty build), 10.6 s for ``make all``, 7.4 s for
+``make rules`` and 559.4 s for ``signoff run``, of which ``spec`` took
+521 s and ``arcs`` 525 s side by side. Inside ``spec`` the LDUT latch's node
+bench took 399.1 s and 393.9 s (1386 and 1370 struck runs, the edge step
+and its ten pair strikes included) and the DICE latch's 59.7 s and 58.7 s
+(386 struck runs). Before the edge step, in the run of commit e26d1c2, the
+DICE latch's bench took 44.6 s and 43.6 s for 314 runs, so its edge step
+costs about 15 s a corner. The LDUT latch's circuit changed between the two
+runs, so its edge step is not separated there, and the benches now print
+``edge_runs`` and ``edge_seconds`` of their own. The machine ran
+the study's searches on its other six cores during this run.
+
 Check groups of ``signoff run``
 -------------------------------
 

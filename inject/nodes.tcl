@@ -126,6 +126,8 @@ proc main {arguments} {
 
 proc edge_step {context controls nets results} {
     global inject_dir
+    set started [clock milliseconds]
+    set runs_before $bench::runs
     set options [dict get $context options]
     set cell [dict get $context cell]
     if {[dict get $context spec kind] ne "latch"} {
@@ -166,11 +168,13 @@ proc edge_step {context controls nets results} {
             set lead [edge::find $context $strong $recovered $charge $new]
             puts [format "hardened_setup_%s_ns = %.4g" $edge $lead]
         }
-        return
+    } else {
+        dict for {name value} [edge::check $context $strong $recovered $charge] {
+            puts "$name = $value"
+        }
     }
-    dict for {name value} [edge::check $context $strong $recovered $charge] {
-        puts "$name = $value"
-    }
+    puts "edge_runs = [expr {$bench::runs - $runs_before}]"
+    puts [format "edge_seconds = %.1f" [expr {([clock milliseconds] - $started) / 1000.0}]]
 }
 
 pool::as_script [info script] {main $argv}
