@@ -153,13 +153,19 @@ proc spec::read {path} {
 }
 
 # Nets and instances of one subcircuit of a CDL netlist
-proc spec::netlist {path cell} {
+# Text of a netlist file
+proc spec::netlist_text {path} {
     if {![file readable $path]} {
         error "$path: no such netlist"
     }
     set handle [open $path r]
     set text [::read $handle]
     close $handle
+    return $text
+}
+
+proc spec::netlist {path cell} {
+    set text [netlist_text $path]
 
     set inside 0
     set found 0
@@ -236,12 +242,7 @@ proc spec::check {path netlist_path} {
 # for each
 proc spec::pair_channels {spec path} {
     set cell [dict get $spec cell]
-    if {![file readable $path]} {
-        error "$path: no such netlist"
-    }
-    set handle [open $path r]
-    set text [::read $handle]
-    close $handle
+    set text [netlist_text $path]
     set inside 0
     set found {}
     foreach line [split $text \n] {
