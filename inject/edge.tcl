@@ -172,8 +172,16 @@ proc edge::references {context ramps new folder} {
     } finally {
         spice::stop $session
     }
-    if {[llength [wrong $context $after [dict get $after end]]]} {
-        error "the write far ahead leaves a judged net off its rail"
+    set vdd [dict get $context vdd]
+    foreach net [dict get $context judged] {
+        set level [dict get $after end $net]
+        if {min(abs($level), abs($level - $vdd)) > $bench::limit * $vdd} {
+            error [format "the write far ahead leaves %s at %.3f V, off its rail" $net $level]
+        }
+    }
+    set output [cellnet::find [dict get $context netlist] Q]
+    if {([dict get $before $output] > $vdd / 2.0) == ([dict get $after end $output] > $vdd / 2.0)} {
+        error "the write far ahead leaves Q at its old value"
     }
     return [list $before [dict get $after end]]
 }
