@@ -409,32 +409,10 @@ proc constraint::table {context kind edge d_slews g_slews folder} {
     return [dict create rows $rows runs $runs]
 }
 
-# Constraint grid of the kit's Liberty at a corner: the 4 by 4 template
-# and the pulse-width template
-proc constraint::grid {corner} {
-    lassign [corners::kit_liberty $corner] path text
-    if {![regexp {lu_table_template \(CONSTRAINT_4x4\) \{[^\}]*index_1 \("([^"]+)"\);\s*index_2 \("([^"]+)"\)} \
-            $text -> first second]} {
-        error "$path has no CONSTRAINT_4x4 template"
-    }
-    if {![regexp {lu_table_template \(mpw_CONSTRAINT_4x4\) \{[^\}]*index_1 \("([^"]+)"\)} $text -> width]} {
-        error "$path has no mpw_CONSTRAINT_4x4 template"
-    }
-    set grids {}
-    foreach name {first second width} {
-        set values [split [string map {" " ""} [set $name]] ,]
-        if {[llength $values] != 4} {
-            error "$path: a constraint template is not 4 points long"
-        }
-        lappend grids $values
-    }
-    return $grids
-}
-
 # Tasks of every constraint table of a latch at one corner, for the job
 # pool, with the key of each
 proc constraint::tasks {context folder} {
-    lassign [grid [dict get $context corner_dict]] d_slews g_slews widths
+    lassign [corners::constraint_grid [dict get $context corner_dict]] d_slews g_slews widths
     set tasks {}
     foreach kind {setup hold} {
         foreach edge {rise fall} {
@@ -448,7 +426,7 @@ proc constraint::tasks {context folder} {
 
 # Tables by kind and edge from the outcomes of those tasks
 proc constraint::collect {corner tasks outcomes} {
-    lassign [grid $corner] d_slews g_slews widths
+    lassign [corners::constraint_grid $corner] d_slews g_slews widths
     set result [dict create d_slews $d_slews g_slews $g_slews widths $widths runs 0]
     foreach {key task} $tasks outcome $outcomes {
         lassign $key kind edge

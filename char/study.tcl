@@ -48,7 +48,7 @@ proc study::corner {cell spec_path corner build} {
         lappend judged [cellnet::find $netlist $node]
     }
     set exposed [file join $folder $cell.exposed.spice]
-    lassign [constraint::grid $corner] d_slews g_slews widths
+    lassign [corners::constraint_grid $corner] d_slews g_slews widths
     lassign [char::grid $cell $corner] slews loads
     lassign $point d_index g_index
     set d_slew [lindex $d_slews $d_index]

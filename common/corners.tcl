@@ -62,3 +62,25 @@ proc corners::kit_liberty {corner} {
     close $handle
     return [list $path $text]
 }
+
+# Constraint grid of the kit's Liberty at a corner: the 4 by 4 template
+# and the pulse-width template
+proc corners::constraint_grid {corner} {
+    lassign [corners::kit_liberty $corner] path text
+    if {![regexp {lu_table_template \(CONSTRAINT_4x4\) \{[^\}]*index_1 \("([^"]+)"\);\s*index_2 \("([^"]+)"\)} \
+            $text -> first second]} {
+        error "$path has no CONSTRAINT_4x4 template"
+    }
+    if {![regexp {lu_table_template \(mpw_CONSTRAINT_4x4\) \{[^\}]*index_1 \("([^"]+)"\)} $text -> width]} {
+        error "$path has no mpw_CONSTRAINT_4x4 template"
+    }
+    set grids {}
+    foreach name {first second width} {
+        set values [split [string map {" " ""} [set $name]] ,]
+        if {[llength $values] != 4} {
+            error "$path: a constraint template is not 4 points long"
+        }
+        lappend grids $values
+    }
+    return $grids
+}

@@ -35,13 +35,9 @@ proc edge::peak_ns {} {
 # Ramps of D and GATE at the grid point of a corner, in ns
 proc edge::ramps {corner} {
     variable grid_index
-    lassign [corners::kit_liberty [dict create name $corner]] path text
-    if {![regexp {lu_table_template \(CONSTRAINT_4x4\) \{[^\}]*index_1 \("([^"]+)"\);\s*index_2 \("([^"]+)"\)} \
-            $text -> first second]} {
-        error "$path has no CONSTRAINT_4x4 template"
-    }
-    set d_slew [lindex [split [string map {" " ""} $first] ,] $grid_index]
-    set g_slew [lindex [split [string map {" " ""} $second] ,] $grid_index]
+    lassign [corners::constraint_grid [dict create name $corner]] d_slews g_slews
+    set d_slew [lindex $d_slews $grid_index]
+    set g_slew [lindex $g_slews $grid_index]
     return [list [expr {$d_slew / 0.6}] [expr {$g_slew / 0.6}] $d_slew $g_slew]
 }
 
