@@ -2,6 +2,7 @@
 
 source [file join [file dirname [file normalize [info script]]] characterise.tcl]
 source [file join $char_dir .. common generated.tcl]
+source [file join $char_dir compare.tcl]
 
 namespace eval study {
     # Grid point of the study: the fastest D and GATE slews of the kit's
@@ -35,9 +36,13 @@ proc study::netlist {cdl path} {
 }
 
 # Setup, hold and pulse width at one grid point, and D to Q, of one cell
-# at one corner; the netlist is build/extracted/CELL.spice under build
-proc study::corner {cell spec_path corner build} {
+# at one corner; the netlist is build/extracted/CELL.spice under build.
+# Given other points or kinds, only those are searched.
+proc study::corner {cell spec_path corner build {points {}} {kinds {setup hold width}}} {
     variable point
+    if {![llength $points]} {
+        set points [list $point]
+    }
     set spec [spec::read $spec_path]
     set netlist [cellnet::read [file normalize [file join $build extracted $cell.spice]] $cell]
     set folder [file normalize [file join $build study [dict get $corner name] $cell]]
@@ -50,32 +55,50 @@ proc study::corner {cell spec_path corner build} {
     set exposed [file join $folder $cell.exposed.spice]
     lassign [corners::constraint_grid $corner] d_slews g_slews widths
     lassign [char::grid $cell $corner] slews loads
-    lassign $point d_index g_index
-    set d_slew [lindex $d_slews $d_index]
-    set g_slew [lindex $g_slews $g_index]
     set context [dict create cell $cell corner [dict get $corner name] corner_dict $corner \
         vdd [dict get $corner vdd] header [corners::header $corner $folder] exposed $exposed \
         ports [cellnet::expose $netlist $exposed] output [lindex [dict get $spec outputs] 0] \
         judged $judged load [lindex $loads 0]]
 
+    # One task a point, kind and written value
     set tasks {}
-    foreach kind {setup setup hold hold width width} new {1 0 0 1 1 0} {
-        lappend tasks [list study::search $context $kind $new $d_slew $g_slew [file join $folder $kind$new]]
+    set keys {}
+    foreach at $points {
+        lassign $at d_index g_index
+        set d_slew [lindex $d_slews $d_index]
+        set g_slew [lindex $g_slews $g_index]
+        foreach kind $kinds {
+            foreach new {1 0} {
+                if {$kind eq "hold"} {
+                    set new [expr {!$new}]
+                }
+                lappend tasks [list study::search $context $kind $new $d_slew $g_slew \
+                    [file join $folder $kind$new-$d_index-$g_index]]
+                lappend keys [list $at $kind $new]
+            }
+        }
     }
     set found [pool::run $tasks [pool::cores]]
-    set result [dict create corner [dict get $corner name] d_slew $d_slew g_slew $g_slew]
-    foreach kind {setup setup hold hold width width} new {1 0 0 1 1 0} value $found {
+
+    set result [dict create corner [dict get $corner name]]
+    foreach key $keys value $found {
+        lassign $key at kind new
         lassign $value figure delay
         set edge [expr {($kind eq "hold") != $new ? "rise" : "fall"}]
         if {$kind eq "width"} {
             set edge [expr {$new ? "write1" : "write0"}]
         }
-        dict set result $kind $edge $figure
+        dict set result points $at $kind $edge $figure
         if {$kind eq "setup"} {
-            dict set result delay $edge $delay
+            dict set result points $at delay $edge $delay
         }
     }
-    return $result
+
+    # The first point's figures also at the top, for the tables
+    set first [dict get $result points [lindex $points 0]]
+    dict set result d_slew [lindex $d_slews [lindex $points 0 0]]
+    dict set result g_slew [lindex $g_slews [lindex $points 0 1]]
+    return [dict merge $result $first]
 }
 
 # One search in its own session; returns the figure and, for setup, the
@@ -120,13 +143,29 @@ proc study::table {rows source} {
     return [join $lines \n]
 }
 
-# One netlist at both corners, printed as "corner figure = value" lines
-proc study::one {cell netlist spec_path} {
+# One netlist at both corners, printed as "corner figure = value" lines;
+# with points, the setup alone at those grid points beside the kit
+# latch's Liberty figure there
+proc study::one {cell netlist spec_path {points {}}} {
     set build [file normalize [file join build study [file rootname [file tail $netlist]]]]
     file mkdir [file join $build extracted]
     set text [cellnet::read [file normalize $netlist] $cell]
     file copy -force $netlist [file join $build extracted $cell.spice]
     foreach corner [corners::read] {
+        if {[llength $points]} {
+            set result [corner $cell $spec_path $corner $build $points setup]
+            set kit [lindex [corners::kit_liberty $corner] 0]
+            foreach at $points {
+                foreach edge {rise fall} {
+                    set figure [expr {[dict get $result points $at setup $edge] * 1e3}]
+                    set reference [compare::constraint $kit sg13g2_dlhq_1 setup_falling $edge {*}$at]
+                    puts [format "%s setup_%s_ps@%s = %.1f (kit %.1f, margin to kit + 200 ps %.1f)" \
+                        [dict get $corner name] $edge [join $at ,] $figure $reference \
+                        [expr {$reference + 200 - $figure}]]
+                }
+            }
+            continue
+        }
         set result [corner $cell $spec_path $corner $build]
         foreach {kind edge} {setup rise setup fall hold rise hold fall width write1 width write0 delay rise delay fall} {
             puts [format "%s %s_%s_ps = %.1f" [dict get $corner name] $kind $edge \
@@ -138,6 +177,10 @@ proc study::one {cell netlist spec_path} {
 # The LDUT schematic and the kit latch, extracted, at both corners; or,
 # given a cell, a netlist and a spec file, that netlist alone
 proc study::main {arguments} {
+    if {[llength $arguments] == 5 && [lindex $arguments 3] eq "-points"} {
+        one {*}[lrange $arguments 0 2] [lmap at [lindex $arguments 4] {split $at ,}]
+        return
+    }
     if {[llength $arguments] == 3} {
         one {*}$arguments
         return

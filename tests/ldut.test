@@ -35,11 +35,17 @@ proc devices {path} {
     return [lsort $result]
 }
 
-test ldut-readings-fresh "the committed readings are those that their generator writes" -body {
+test ldut-readings-fresh "the committed study netlists are those that their generators write" -body {
     set dir [file join $scratch readings]
     file mkdir $dir
-    file copy -force [file join $cases readings.tcl] $dir
-    exec tclsh [file join $dir readings.tcl]
+    foreach path [glob -directory $cases *.tcl] {
+        file copy -force $path $dir
+    }
+    foreach path [glob -directory $dir *.tcl] {
+        if {[file tail $path] ne "devices.tcl"} {
+            exec tclsh $path
+        }
+    }
     set stale {}
     foreach path [glob -directory $dir *.spice *.yaml] {
         set committed [file join $cases [file tail $path]]
