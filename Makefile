@@ -125,6 +125,7 @@ views: cdl lef lib verilog tracks
 # not part of CI
 compare: all
 	tclsh char/compare.tcl
+	tclsh char/drive.tcl -write-reference char/kit_drive.txt
 	tclsh inject/compare.tcl
 
 # Setup, hold and pulse width of the LDUT schematic beside the kit latch;
