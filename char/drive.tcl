@@ -399,9 +399,9 @@ proc drive::window_charge {context channel values name step} {
     return $charge
 }
 
-# Charge on D over each edge from an ideal source, GATE high, at each
-# load on Q, in fF of the swing
-proc drive::d_charge {context presets folder} {
+# Charge on D over each edge from an ideal source, GATE high or low, at
+# each load on Q, in fF of the swing
+proc drive::d_charge {context presets folder {gate_level 1}} {
     variable ramp_ps
     variable settle_ns
     variable start_ns
@@ -412,7 +412,7 @@ proc drive::d_charge {context presets folder} {
     set ramp [expr {$ramp_ps * 1e-3}]
     set driven [list [dict get $pins D] [dict get $pins GATE] [dict get $pins VDD] [dict get $pins VSS]]
     set lines [preamble $context "charge on D of [dict get $context cell]"]
-    lappend lines ".param load=1f from=0 to=1" "vgate [dict get $pins GATE] 0 $vdd" \
+    lappend lines ".param load=1f from=0 to=1" "vgate [dict get $pins GATE] 0 [expr {$gate_level * $vdd}]" \
         [format "vd %s 0 PWL(0 {from*%g} %gn {from*%g} %gn {to*%g})" [dict get $pins D] $vdd \
             $start_ns $vdd [expr {$start_ns + $ramp}] $vdd] \
         {*}[preset_lines $context $driven]
@@ -422,7 +422,7 @@ proc drive::d_charge {context presets folder} {
     foreach load $charge_loads_ff {
         foreach edge {rise fall} {
             set new [expr {$edge eq "rise"}]
-            set step "charge on D $edge with $load fF on Q"
+            set step "charge on D $edge with $load fF on Q, GATE at $gate_level"
             set commands [preset_commands $context $driven [dict get $presets [expr {1 - $new}] voltages]]
             lappend commands "alterparam load=${load}f" "alterparam from=[expr {1 - $new}]" \
                 "alterparam to=$new" "reset" [format "tran 1p %.4fn 0 %dp" [expr {$end + 0.01}] $tmax_ps] \
@@ -507,10 +507,11 @@ proc drive::measure {context} {
     puts "$cell at [dict get $context corner]: an ideal source writes 0 and 1 with GATE high"
     set tasks [list [list drive::through_inverter $context $presets [file join $dir write]] \
         [list drive::d_charge $context $presets [file join $dir charge]] \
+        [list drive::d_charge $context $presets [file join $dir charge_low] 0] \
         [list drive::gate_cycle $context $presets [file join $dir gate]]]
-    lassign [pool::run $tasks [dict get $context jobs]] write charge gate
+    lassign [pool::run $tasks [dict get $context jobs]] write charge charge_low gate
     puts "$cell at [dict get $context corner]: write, D charge and GATE cycle runs done"
-    return [dict create write $write charge $charge gate $gate]
+    return [dict create write $write charge $charge charge_low $charge_low gate $gate]
 }
 
 # Largest D charge, GATE charge and cycle energy
@@ -744,6 +745,11 @@ proc drive::main {arguments} {
     dict for {edge loads} [dict get $results charge] {
         dict for {load value} $loads {
             puts [format "d_charge_%s_%gf_ff = %.3f" $edge $load $value]
+        }
+    }
+    dict for {edge loads} [dict get $results charge_low] {
+        dict for {load value} $loads {
+            puts [format "d_charge_gate_low_%s_%gf_ff = %.3f" $edge $load $value]
         }
     }
     dict for {level cycle} [dict get $results gate] {
