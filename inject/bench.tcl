@@ -6,6 +6,7 @@ foreach part {spec netlist spice pool} {
 }
 source [file join $inject_dir states.tcl]
 source [file join $inject_dir search.tcl]
+source [file join $inject_dir recovery.tcl]
 
 namespace eval bench {
     # Strike of Eq. (1), by role: rise and fall time constants in ps
@@ -342,6 +343,16 @@ proc bench::strike_sources {targets} {
     return $lines
 }
 
+# Time of the strike current's peak after its start, in ns, where the
+# derivative of the double exponential is zero
+proc bench::peak_ns {} {
+    variable rise_ps
+    variable fall_ps
+    set rise [expr {$rise_ps * 1e-3}]
+    set fall [expr {$fall_ps * 1e-3}]
+    return [expr {$rise * $fall / ($fall - $rise) * log($fall / $rise)}]
+}
+
 # A session on a struck deck, and the state it was last set to
 proc bench::open_struck {context targets folder} {
     file mkdir $folder
@@ -351,8 +362,10 @@ proc bench::open_struck {context targets folder} {
 }
 
 # One struck run; returns the judged voltages at hold end, the output's
-# extremes and the delivered charge of each struck net
-proc bench::strike {context sessionVar controls state charge_fc} {
+# extremes and the delivered charge of each struck net. With recovery set
+# it adds the recovery of every judged net after the strike peak, and with
+# a wave path it writes the judged nets' waveforms there.
+proc bench::strike {context sessionVar controls state charge_fc {recovery 0} {wave {}}} {
     upvar 1 $sessionVar session
     variable strike_ns
     variable settle_ns
@@ -399,12 +412,23 @@ proc bench::strike {context sessionVar controls state charge_fc} {
         lappend commands "meas tran tb_qup$index integ i(vsource$index) from=0 to=${end}n" \
             "meas tran tb_qdown$index integ i(vsink$index) from=0 to=${end}n"
     }
-    lappend commands "destroy all"
-    set values [spice::values [spice::send [dict get $session channel] [join $commands \n]]]
+    set channel [dict get $session channel]
+    set values [spice::values [spice::send $channel [join $commands \n]]]
     dict set session state $name
     incr bench::runs
-
     set result [dict create voltages {} delivered {}]
+
+    # Recovery and waveforms from the same transient
+    if {$recovery} {
+        dict set result recovery [recovery::measure $channel [dict get $context judged] \
+            [dict get $control right] $vdd [expr {$strike_ns + [peak_ns]}] $end]
+    }
+    if {$wave ne ""} {
+        spice::send $channel [join [list "set wr_singlescale" "set wr_vecnames" \
+            "wrdata $wave [join [lmap net [dict get $context judged] {string cat v( $net )}]]"] \n]
+    }
+    spice::send $channel "destroy all"
+
     set index 0
     foreach net [dict get $context judged] {
         dict set result voltages $net [spice::value $values tb_judged[incr index]]

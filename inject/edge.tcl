@@ -27,9 +27,7 @@ namespace eval edge {
 
 # Time of the strike current's peak after its start, in ns
 proc edge::peak_ns {} {
-    set rise [expr {$bench::rise_ps * 1e-3}]
-    set fall [expr {$bench::fall_ps * 1e-3}]
-    return [expr {$rise * $fall / ($fall - $rise) * log($fall / $rise)}]
+    return [bench::peak_ns]
 }
 
 # Ramps of D and GATE at the grid point of a corner, in ns

@@ -116,26 +116,62 @@ proc main {arguments} {
     puts "struck_nodes = [llength $nets]"
     puts "above_qmax_nodes = $above"
 
+    # Qpair runs of every net alone and of the declared pairs, whose pair
+    # results the edge step reuses. A corner without a pair charge, as in
+    # the test cases, leaves the recovery figures out, and a row on them
+    # then fails on the missing figure.
+    if {[catch {bench_charge $options} charge]} {
+        if {[dict get $options edge] ne ""} {
+            error "$cell: $charge"
+        }
+        puts "no recovery step, so recovery_ns is not printed: $charge"
+    } else {
+        set pairs [recovery_step $context $controls $nets $charge]
+    }
+
     # Strikes at the closing edge after a write, with every net above the
     # pair charge and every declared pair that recovers
     if {[dict get $options edge] ne ""} {
-        edge_step $context $controls $nets $results
+        edge_step $context $controls $nets $results $pairs $charge
     }
     bench::closing $started
 }
 
-proc edge_step {context controls nets results} {
-    global inject_dir
+# Every net alone and every declared pair at the pair charge in every
+# state; prints the recovery figures and returns the pair results
+proc recovery_step {context controls nets charge} {
+    set started [clock milliseconds]
+    set jobs [dict get $context options jobs]
+    set pairs [dict get $context spec pairs]
+    puts [format "recovery step: %d nets alone and %d declared pairs at %.4g fC, %d hold states" \
+        [llength $nets] [llength $pairs] $charge [llength [dict get $context states]]]
+
+    set recovery::finished 0
+    set recovery::total [llength $nets]
+    set tasks [lmap net $nets {list recovery::net_task $context $controls $net $charge}]
+    lappend tasks {*}[lmap pair $pairs {list pair_task $context $controls $pair $charge}]
+    set found [pool::run $tasks $jobs]
+    set records [concat {*}[lrange $found 0 [llength $nets]-1]]
+    set results [lrange $found [llength $nets] end]
+    foreach result $results {
+        lappend records {*}[dict get $result records]
+    }
+
+    set table [file join [dict get $context dir] recovery.csv]
+    recovery::table $table $records
+    puts "per-run recovery table in $table"
+    recovery::report $records $charge
+    puts [format "recovery_seconds = %.1f" [expr {([clock milliseconds] - $started) / 1000.0}]]
+    return $results
+}
+
+proc edge_step {context controls nets results pairs charge} {
     set started [clock milliseconds]
     set runs_before $bench::runs
     set options [dict get $context options]
     set cell [dict get $context cell]
     if {[dict get $context spec kind] ne "latch"} {
         error "$cell: the edge step needs a latch"
-    }
-    set charge [dict get $options charge]
-    if {$charge eq ""} {
-        set charge [pair_charge [file join $inject_dir qpair.txt] [dict get $options corner]]
     }
     set strong {}
     set weak {}
@@ -149,11 +185,10 @@ proc edge_step {context controls nets results} {
     }
     puts "edge strike set: [llength $strong] nets above $charge fC; left out: [expr {[llength $weak] ? [join $weak {, }] : {none}}]"
 
-    # Declared pairs again, in this run
+    # Declared pairs from the recovery step of this run
     set recovered {}
     set lost {}
-    set tasks [lmap pair [dict get $context spec pairs] {list pair_task $context $controls $pair $charge}]
-    foreach result [pool::run $tasks [dict get $options jobs]] {
+    foreach result $pairs {
         set pair [dict get $result pair]
         if {[dict get $result recovered]} {
             lappend recovered [lmap node $pair {cellnet::find [dict get $context netlist] $node}]

@@ -41,26 +41,48 @@ proc pair_figures {outcomes} {
     return $result
 }
 
-# Strike one pair in every state; a figure holds only if it holds in
-# every state
+# Pair charge of the bench: the -charge option, else the corner's line of
+# the pair charge file
+proc bench_charge {options} {
+    global inject_dir
+    set charge [dict get $options charge]
+    if {$charge eq ""} {
+        set charge [pair_charge [file join $inject_dir qpair.txt] [dict get $options corner]]
+    }
+    if {![string is double -strict $charge] || $charge <= 0} {
+        error "[dict get $options cell]: pair charge '$charge' is not a charge in fC"
+    }
+    return $charge
+}
+
+# Strike one pair in every state, with the recovery of each run; a figure
+# holds only if it holds in every state, and a pair that misses in any
+# state gives no recovery time
 proc pair_task {context controls pair charge} {
     set cell [dict get $context cell]
     set targets [lmap node $pair {cellnet::find [dict get $context netlist] $node}]
     set folder [file join [dict get $context dir] runs [join $targets _]]
     set session [bench::open_struck $context $targets $folder]
     set outcomes {}
+    set records {}
     try {
         foreach state [dict get $context states] {
             set name [dict get $state name]
-            if {[catch {bench::strike $context session $controls $state $charge} run]} {
+            if {[catch {bench::strike $context session $controls $state $charge 1} run]} {
                 error "$cell: pair [join $pair ,], state $name: $run"
             }
-            dict set outcomes $name [bench::outcome $context $controls $state $run]
+            set outcome [bench::outcome $context $controls $state $run]
+            dict set outcomes $name $outcome
+            lappend records [recovery::record $targets $name $outcome $run]
         }
     } finally {
         spice::stop [dict get $session channel]
     }
     set result [dict merge [dict create pair $pair states $outcomes] [pair_figures $outcomes]]
+    if {![dict get $result recovered]} {
+        set records [lmap record $records {dict set record counted 0}]
+    }
+    dict set result records $records
     puts [format "pair <%s>: %s, %s, %s" [join $pair ", "] \
         [expr {[dict get $result recovered] ? "recovered" : "not recovered"}] \
         [expr {[dict get $result correct] ? "output correct" : "output wrong"}] \
@@ -69,7 +91,6 @@ proc pair_task {context controls pair charge} {
 }
 
 proc pairs_main {arguments} {
-    global inject_dir
     set options [bench::options pairs.tcl $arguments]
     set context [bench::setup $options]
     set cell [dict get $context cell]
@@ -79,13 +100,7 @@ proc pairs_main {arguments} {
     if {![llength $pairs]} {
         error "$cell: the spec file declares no pair"
     }
-    set charge [dict get $options charge]
-    if {$charge eq ""} {
-        set charge [pair_charge [file join $inject_dir qpair.txt] [dict get $options corner]]
-    }
-    if {![string is double -strict $charge] || $charge <= 0} {
-        error "$cell: pair charge '$charge' is not a charge in fC"
-    }
+    set charge [bench_charge $options]
     puts "$cell at [dict get $options corner]: [llength $pairs] declared pairs at $charge fC a node, [llength [dict get $context states]] hold states"
 
     set controls [bench::controls $context]
@@ -122,6 +137,11 @@ proc pairs_main {arguments} {
             puts "$label: [join $misses]"
         }
     }
+
+    # Recovery of the declared pairs that recover
+    set records [concat {*}[lmap result $results {dict get $result records}]]
+    recovery::table [file join [dict get $context dir] recovery.csv] $records
+    recovery::report $records $charge
 
     # Pairs outside the spec file, reported and never counted
     set extra [lmap pair [dict get $options extra] {split $pair :}]
