@@ -143,6 +143,33 @@ over. Other nodes of the kit latch (``Q``, ``db`` and the stack nodes) do not
 set Qpair, because a strike on them either never flips the stored value or
 flips it at a lower charge.
 
+Recovery time
+-------------
+
+The recovery time of a struck run is the latest time after the strike
+current's peak (92.4 ps after the strike starts, from the two time
+constants) at which a judged node, Q or a storage node, is more than 10 %
+of the supply from its right value. Only two kinds of run give it: every
+net struck alone at exactly Qpair in every hold state, in its own ngspice
+session, and the declared pairs at Qpair that recover. The bisection runs of
+the node bench never give one, because a 1 pC strike lasts about 535 ps
+longer than one at the slow corner's Qpair and would overstate the figure.
+
+Each judged node's largest deviation after the peak is measured first. A
+node that stayed in its band reads 0. For a node that left it, the last
+crossing of the band edge is measured. A node missing from the netlist, or
+a crossing measure that finds nothing, stops the bench with an error. A run
+whose node ends outside its band has not recovered and gives no figure. It
+is counted in ``qpair_unrecovered`` instead. The last crossing is taken over
+the whole run and counted from the peak, because ngspice 45 misses a
+crossing shortly after the ``from`` time of ``when ... cross=LAST``. For a
+node that ends inside its band the two are the same.
+
+The node bench runs this step after its node table, and the edge step reuses
+its pair runs. ``[[spec]]`` rows hold the longest recovery of each hardened
+latch to 1.0 ns at both corners, and every Qpair run of the LDUT latch to
+recover.
+
 Strikes at the closing edge
 ---------------------------
 
@@ -225,11 +252,19 @@ The node bench prints these figures.
        Qmax)
    * - ``struck_nodes``, ``above_qmax_nodes``
      - nets struck, and nets that survive 1 pC in every state
+   * - ``recovery_ns``
+     - longest recovery time over every net alone and every recovered
+       declared pair at Qpair, with the net or pair and state printed above
+       it
+   * - ``recovery_runs``, ``qpair_unrecovered``, ``recovery_seconds``
+     - Qpair runs that gave a recovery time, Qpair runs that did not
+       recover (listed above), and the wall time of the step
    * - ``struck_runs``, ``bench_seconds``
      - struck ngspice runs and wall time of the bench
 
 The pair bench prints ``qpair_fc``, ``pairs``, ``recovered_pct``,
-``output_correct_pct`` and ``tolerated_pct``.
+``output_correct_pct``, ``tolerated_pct`` and its own ``recovery_ns`` over
+the pairs that recover.
 
 Results
 -------
@@ -314,6 +349,13 @@ a figure with a second opinion are these.
        ``typ_1p20V_25C`` agrees with a linear sweep of 0.25 fC steps
    * - Qpair
      - the linear sweep inside ``make compare`` above
+   * - recovery time
+     - one struck run's waveform, written out and read at 50 ps steps by a
+       separate script (``tests/cases/inject/recovery_wave.tcl``), agrees
+       with the bench's figure within one step; ``X1`` of
+       ``tests/cases/inject/case_dice.spice`` recovers in 0.869 ns at 1 pC
+       and in 0.426 ns at Qpair, and the bench prints the Qpair figure
+       (``tests/recovery.test``)
    * - pairs recovered
      - the only pair of a plain latch with clocked feedback
        (``tests/cases/inject/case_latch.spice``) does not recover at

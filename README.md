@@ -73,7 +73,7 @@ and never copies or wraps its checks.
 | `make views` | copies the built LEF, CDL, Liberty, Verilog and track file over `views/`, after a change to a cell or to the row table |
 | `make signoff` | `signoff run signoff/tilco.toml` |
 | `make suites` | runs the tcltest suites alone (`tclsh tests/all.tcl`), without the rebuild and sign-off |
-| `make compare` | `char/compare.tcl` (the inverter and the DICE latch against `sg13g2_inv_2` and `sg13g2_dlhq_1`) and `inject/compare.tcl` (the node benches of `sg13g2_dlhq_1` and the Tilco cells through `signoff sim` at both corners, `inject/qpair.txt`, and the hardened setup of both latches into their spec files), writing `doc/generated/` (not part of CI; the parts took between 1 and 20 minutes each on 8 cores); `tclsh inject/compare.tcl -hardened CELL` finds one latch's hardened setup alone |
+| `make compare` | `char/compare.tcl` (the inverter and the DICE latch against `sg13g2_inv_2` and `sg13g2_dlhq_1`) `char/drive.tcl -write-reference` (the drive figures of `sg13g2_dlhq_1`, `char/kit_drive.txt`) and `inject/compare.tcl` (the node benches of `sg13g2_dlhq_1` and the Tilco cells through `signoff sim` at both corners, `inject/qpair.txt`, and the hardened setup of both latches into their spec files), writing `doc/generated/` (not part of CI; the parts took between 1 and 20 minutes each on 8 cores); `tclsh inject/compare.tcl -hardened CELL` finds one latch's hardened setup alone |
 | `make study` | setup, hold, pulse width and D to Q of the LDUT schematic beside the extracted `sg13g2_dlhq_1`, `doc/generated/ldut_schematic_timing.rst` (`char/study.tcl`, not part of CI); `tclsh char/study.tcl CELL NETLIST SPEC` runs one study deck |
 
 A missing or garbled schematic, layout script or spec file stops the build
@@ -148,6 +148,26 @@ searches on the LDUT schematic and the kit latch
 `views/lib/` and `views/verilog/` hold the committed copies, which
 `signoff run` compares with a fresh build. The kit comparison is in
 [doc/comparison.rst](doc/comparison.rst).
+
+A latch's Liberty is only useful if the cells of a block can drive it as
+the timer assumes. The drive bench (`char/drive.tcl`, the bench
+`CELL_drive` at both corners) drives D from `sg13g2_inv_1` of the kit's
+SPICE netlist, with a 50 ps ramp on the inverter's input, GATE high and
+1 fF on Q. It prints whether Q and every storage node reach each new value
+within 10 % of the supply within 4 ns (`written_rise`, `written_fall`) and
+the delay from the inverter's input to Q. An edge that is not written has
+no delay figure. It also drives D and GATE from ideal sources and prints
+the charge over one edge divided by the swing (D with GATE high and low,
+1 fF and 20 fF on Q, so that a D pin that drives Q shows), the energy of
+one GATE cycle, and the ratio of the largest D and GATE charges to those of
+`sg13g2_dlhq_1` on the same bench (`char/kit_drive.txt`, written by
+`make compare`). Where the cell has a Liberty view, OpenSTA times the same
+two cells with the kit's Liberty and the project's, GATE a clock with a
+20 ns high phase, and the bench prints the difference in percent
+(`sta_diff_pct`). The `[[spec]]` rows ask for both values written, the
+charge on D at most 3 times and on GATE at most 4 times the kit latch's,
+and STA within 10 %. For `sg13g2_dlhq_1` itself, the bench is within 2.0 %
+of OpenSTA at both corners (`tests/drive.test`).
 
 ## Upset injection
 
