@@ -78,7 +78,8 @@ proc study::corner {cell spec_path corner build {points {}} {kinds {setup hold w
             }
         }
     }
-    set found [pool::run $tasks [pool::cores]]
+    set jobs [expr {[info exists ::env(TILCO_JOBS)] ? $::env(TILCO_JOBS) : [pool::cores]}]
+    set found [pool::run $tasks $jobs]
 
     set result [dict create corner [dict get $corner name]]
     foreach key $keys value $found {

@@ -15,7 +15,7 @@ proc tcltest::cleanupTestsHook {} {
 }
 array set totals {passed 0 failed 0 skipped 0}
 
-foreach file [lsort [glob -directory [configure -testdir] *.test]] {
+foreach file [lsort [glob -directory [configure -testdir] {*}[configure -file]]] {
     puts "suite [file tail $file]"
     if {[catch {source $file} message]} {
         puts "suite [file tail $file] failed to run: $message"
