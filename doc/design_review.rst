@@ -6,7 +6,9 @@ ordinary operation, at limits and mode changes, and against the CI budget.
 A second reading added four cases (S1 to S4), and a reading of the changed
 plan added R14 to R18. The LDUT latch study (``doc/cells/ldutlatch.rst``)
 added L1 to L5. The third and fourth readings of the plan, after the DICE
-latch and the LDUT study had landed, added R19 to R29 and S5. R23 and R24
+latch and the LDUT study had landed, added R19 to R29 and S5. A fifth
+reading, of the plan for latches that write without contention, added R30
+to R34. R23 and R24
 came from a probe outside the project, which ran the toggle bench and the
 setup search on the extracted DICE latch and ``sg13g2_dlhq_1``, and the
 findings of the fourth reading were worked by hand, not simulated. Each
@@ -406,3 +408,58 @@ the datasheets or the clock gate) is built.
      - The upper bound is a 4.5 ns hold phase, longer than the settle time
        of the node bench.
      - pending: the ``toggle`` bounds tests
+   * - R30
+     - The recovery time was to be read from every struck run, but the node
+       bench never strikes a net alone at Qpair, and at 1 pC the current
+       lasts about 535 ps longer than at the slow Qpair. A latch that
+       recovers in 0.6 ns would print about 1.1 ns and fail the 1.0 ns row.
+     - high
+     - Every net is struck alone at exactly Qpair in every hold state, in
+       its own session, and only these runs and the pair runs give a
+       recovery time.
+     - ``recovery-bench-qpair`` of ``tests/recovery.test`` (a net that
+       recovers in 0.869 ns at 1 pC and 0.426 ns at Qpair prints 0.426);
+       the node and pair benches of both latches at both corners in
+       ``signoff run``
+   * - R31
+     - With restoring devices clocked off, a strike on one DICE clock copy
+       would open the writes of two nodes and release their restoring
+       devices at once, and no declared DICE pair recovers.
+     - medium
+     - No internal net enables the writes of more nodes than the cell
+       recovers from together: one clock copy from GATE for each written
+       DICE node, and the LDUT's copies split into groups of two.
+     - the structural cases of ``tests/dice_cases.test`` (one net enables
+       one write, with a shared copy in a broken netlist that fails); the
+       node bench on every study schematic with every copy struck
+       (``doc/cells/dicelatch.rst`` and ``doc/cells/ldutlatch.rst``, Write
+       path); ``dice_least_qcrit`` after the DICE redraw is pending
+   * - R32
+     - The charges on D and GATE decide two rows but had no second opinion.
+       A bench that measured with the write devices off would read the
+       contention DICE at a few fF and pass it.
+     - medium
+     - An ideal 10 fF capacitor must read 10 fF within 2 %, and the
+       contention DICE schematic, kept as a case, must read at least ten
+       times the kit latch on D and four times on GATE and be reported not
+       written through ``sg13g2_inv_1`` at the slow corner.
+     - ``tests/drive.test``
+   * - R33
+     - The redrawn DICE would be judged against the hardened setup stated
+       for the present circuit, and the bisection that sets the figure runs
+       only in ``make compare``.
+     - low
+     - The DICE redraw and the LDUT layout find the hardened setup again on
+       the new extracted netlist before the edge rows are judged, and the
+       spec file names that run.
+     - ``make compare`` on the new LDUT schematic (its spec file names the
+       run); pending for the two redrawn layouts
+   * - R34
+     - ``meas`` of a last crossing fails on a node that never leaves its
+       band, so the bench would stop, or read a zero that also hides a
+       misspelt node.
+     - low
+     - Each node's largest deviation is measured first, the last crossing
+       only for a node that left its band, 0 for one that stayed, and a
+       missing node is an error.
+     - the band cases of ``tests/recovery.test``
