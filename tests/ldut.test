@@ -64,9 +64,9 @@ test ldut-readings-fresh "the committed study netlists are those that their gene
 test ldut-schematic-is-chosen "the schematic of tilco_ldutlatch_1 holds the devices of the chosen write-path circuit" -body {
     exec make -s build/cdl/tilco_ldutlatch_1.cdl 2>@1
     set schematic [devices build/cdl/tilco_ldutlatch_1.cdl]
-    set chosen [devices [file join $cases ldut_x54q.spice]]
+    set chosen [devices [file join $cases ldut_ci_next_s5.spice]]
     list [llength $schematic] [expr {$schematic eq $chosen}]
-} -result {54 1}
+} -result {78 1}
 
 test ldut-spec-pairs "the spec file declares the ten pairs of S1 to S5, each pair once" -body {
     set spec [spec::read cells/tilco_ldutlatch_1/tilco_ldutlatch_1.yaml]
@@ -110,15 +110,20 @@ test ldut-repair "the repair recovers every pair" -body {
     list $code [regexp {recovered_pct = 100.0} $output] [regexp {tolerated_pct = 100.0} $output]
 } -result {0 1 1}
 
-test ldut-chosen "the chosen write-path circuit recovers every pair" -body {
+test ldut-contention "the contention write-path circuit of the first schematic recovers every pair" -body {
     lassign [reading_pairs ldut_x54q] code output
+    list $code [regexp {recovered_pct = 100.0} $output] [regexp {tolerated_pct = 100.0} $output]
+} -result {0 1 1}
+
+test ldut-chosen "the chosen contention-free circuit recovers every pair" -body {
+    lassign [reading_pairs ldut_ci_next_s5] code output
     list $code [regexp {recovered_pct = 100.0} $output] [regexp {tolerated_pct = 100.0} $output]
 } -result {0 1 1}
 
 # Schematic generator
 test ldut-schematic-generated "the committed schematic is the generator's output from the chosen deck" -body {
     set path [file join $scratch generated.sch]
-    exec tclsh cells/tilco_ldutlatch_1/schematic.tcl [file join $cases ldut_x54q.spice] $path
+    exec tclsh cells/tilco_ldutlatch_1/schematic.tcl [file join $cases ldut_ci_next_s5.spice] $path
     set handle [open $path r]
     set built [read $handle]
     close $handle
