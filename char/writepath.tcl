@@ -6,11 +6,15 @@ namespace eval writepath {
     # Diagonal of the kit's constraint grid, for the setup row
     variable diagonal {{0 0} {1 1} {2 2} {3 3}}
 
-    # Variants of each latch, in the order of the tables
+    # Variants of each latch, in the order of the tables. A variant marked
+    # "spec" is the cell, whose hardened setup make compare writes into its
+    # spec file; one marked "noedge" is a contention circuit whose
+    # hardened-setup search would cost about 20 minutes a corner.
     variable variants {
         dice {dice_contention dice_input_stage dice_clocked dice_clocked_two dice_clocked_light dice_clocked_four}
-        ldut {ldut_x54q ldut_x54q_buffered}
+        ldut {{ldut_x54q noedge} {ldut_x54q_buffered noedge} ldut_tg1_hold ldut_ci_probe {ldut_ci_next_s5 noedge} {ldut_ci_faster spec}}
     }
+    variable cell_spec {ldut cells/tilco_ldutlatch_1/tilco_ldutlatch_1.yaml}
 }
 
 # Figures printed as "name = number" by a bench's output
@@ -27,7 +31,6 @@ proc writepath::figures {output} {
 # Run one bench script on a case at a corner; its figures, or an error
 # with the tail of its output
 proc writepath::bench {script name netlist spec corner folder arguments} {
-    global env
     file mkdir $folder
     set header [corners::header $corner $folder]
     set command [list tclsh $script $name -netlist $netlist -spec $spec -header $header \
@@ -37,7 +40,9 @@ proc writepath::bench {script name netlist spec corner folder arguments} {
         set handle [open $log r]
         set text [read $handle]
         close $handle
-        error "[file tail $script] on $name at [dict get $corner name] failed:\n[join [lrange [split $text \n] end-15 end] \n]"
+        set last [lindex [lsearch -all -inline -regexp [split $text \n] {^error}] end]
+        puts "[file tail $script] on $name at [dict get $corner name] failed: $last"
+        return [dict create failed "[file tail $script]: [string range $last 7 end]"]
     }
     set handle [open $log r]
     set text [read $handle]
@@ -65,10 +70,22 @@ proc writepath::size {netlist} {
 }
 
 # Every figure of one variant at both corners
-proc writepath::variant {latch variant} {
+proc writepath::variant {latch variant {edge find}} {
     variable diagonal
+    variable cell_spec
     set cases [file join tests cases $latch]
     set folder [file normalize [file join build writepath $variant]]
+
+    # Reuse the figures of a run on the same case
+    set saved [file join $folder figures.dict]
+    set source [file join $cases $variant.spice]
+    if {[file exists $saved] && [file readable $source] && [file mtime $saved] > [file mtime $source]} {
+        set handle [open $saved r]
+        set result [read $handle]
+        close $handle
+        puts "$variant: figures of the earlier run in $saved"
+        return $result
+    }
     file delete -force $folder
     file mkdir $folder
 
@@ -97,9 +114,14 @@ proc writepath::variant {latch variant} {
         puts "$variant at $corner_name: drive bench"
         dict set result $corner_name drive [bench char/drive.tcl $name $netlist $spec $corner \
             [file join $here drive] {}]
-        puts "$variant at $corner_name: node bench with the hardened setup"
+        puts "$variant at $corner_name: node bench"
         dict set result $corner_name nodes [bench inject/nodes.tcl $name $netlist $spec $corner \
-            [file join $here nodes] -find-edge]
+            [file join $here nodes] [expr {$edge eq "find" ? "-find-edge" : ""}]]
+        if {$edge eq "spec"} {
+            set stated [dict get [spec::read [dict get $cell_spec $latch]] hardened_setup $corner_name]
+            dict set result $corner_name nodes hardened_setup_rise_ns [dict get $stated rise]
+            dict set result $corner_name nodes hardened_setup_fall_ns [dict get $stated fall]
+        }
         if {$pairs} {
             puts "$variant at $corner_name: pair bench"
             dict set result $corner_name pairs [bench inject/pairs.tcl $name $netlist $spec $corner \
@@ -113,9 +135,16 @@ proc writepath::variant {latch variant} {
     file mkdir [file join $build extracted]
     file copy -force $netlist [file join $build extracted $name.spice]
     foreach corner [corners::read] {
-        set found [study::corner $name $spec $corner $build $diagonal setup]
+        if {[catch {study::corner $name $spec $corner $build $diagonal setup} found]} {
+            puts "setup of $name at [dict get $corner name] failed: $found"
+            dict set result [dict get $corner name] setup_failed [lindex [split $found \n] 0]
+            continue
+        }
         dict set result [dict get $corner name] setup [dict get $found points]
     }
+    set handle [open $saved w]
+    puts $handle $result
+    close $handle
     return $result
 }
 
@@ -172,6 +201,11 @@ proc writepath::table {latch results source} {
             set rise {}
             set fall {}
             foreach at $diagonal {
+                if {![dict exists $result $corner_name setup $at setup rise]} {
+                    lappend rise "n/a"
+                    lappend fall "n/a"
+                    continue
+                }
                 lappend rise [format "%.0f (%.0f)" [expr {[dict get $result $corner_name setup $at setup rise] * 1e3}] \
                     [kit_setup $corner $at rise]]
                 lappend fall [format "%.0f (%.0f)" [expr {[dict get $result $corner_name setup $at setup fall] * 1e3}] \
@@ -199,6 +233,16 @@ proc writepath::table {latch results source} {
             }
         }
         lappend lines ""
+        dict for {variant result} $results {
+            if {[dict exists $result $corner_name setup_failed]} {
+                lappend lines "At $corner_name, the setup search failed: [dict get $result $corner_name setup_failed] (``$variant``)." ""
+            }
+            foreach bench {drive nodes pairs} {
+                if {[dict exists $result $corner_name $bench failed]} {
+                    lappend lines "At $corner_name, [dict get $result $corner_name $bench failed] (``$variant``)." ""
+                }
+            }
+        }
     }
     return [join $lines \n]
 }
@@ -212,8 +256,9 @@ proc writepath::main {arguments} {
             error "no write-path variants for '$latch'"
         }
         set results {}
-        foreach variant [dict get $variants $latch] {
-            dict set results $variant [variant $latch $variant]
+        foreach entry [dict get $variants $latch] {
+            lassign $entry variant edge
+            dict set results $variant [variant $latch $variant [expr {$edge eq "" ? "find" : $edge}]]
         }
         generated::write doc/generated/writepath_$latch.rst \
             [table $latch $results "runs at [generated::label]"]

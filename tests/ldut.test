@@ -64,7 +64,7 @@ test ldut-readings-fresh "the committed study netlists are those that their gene
 test ldut-schematic-is-chosen "the schematic of tilco_ldutlatch_1 holds the devices of the chosen write-path circuit" -body {
     exec make -s build/cdl/tilco_ldutlatch_1.cdl 2>@1
     set schematic [devices build/cdl/tilco_ldutlatch_1.cdl]
-    set chosen [devices [file join $cases ldut_ci_next_s5.spice]]
+    set chosen [devices [file join $cases ldut_ci_faster.spice]]
     list [llength $schematic] [expr {$schematic eq $chosen}]
 } -result {78 1}
 
@@ -116,14 +116,14 @@ test ldut-contention "the contention write-path circuit of the first schematic r
 } -result {0 1 1}
 
 test ldut-chosen "the chosen contention-free circuit recovers every pair" -body {
-    lassign [reading_pairs ldut_ci_next_s5] code output
+    lassign [reading_pairs ldut_ci_faster] code output
     list $code [regexp {recovered_pct = 100.0} $output] [regexp {tolerated_pct = 100.0} $output]
 } -result {0 1 1}
 
 # Schematic generator
 test ldut-schematic-generated "the committed schematic is the generator's output from the chosen deck" -body {
     set path [file join $scratch generated.sch]
-    exec tclsh cells/tilco_ldutlatch_1/schematic.tcl [file join $cases ldut_ci_next_s5.spice] $path
+    exec tclsh cells/tilco_ldutlatch_1/schematic.tcl [file join $cases ldut_ci_faster.spice] $path
     set handle [open $path r]
     set built [read $handle]
     close $handle
