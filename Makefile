@@ -128,11 +128,12 @@ compare: all
 	tclsh char/drive.tcl -write-reference char/kit_drive.txt
 	tclsh inject/compare.tcl
 
-# Setup, hold and pulse width of the LDUT schematic beside the kit latch;
-# not part of CI
+# Setup, hold and pulse width of the LDUT schematic beside the kit latch,
+# and the write-path study of both latches; not part of CI
 study: $(BUILD)/cdl/tilco_ldutlatch_1.cdl
 	signoff extract $(CONFIG) sg13g2_dlhq_1
 	tclsh char/study.tcl
+	tclsh char/writepath.tcl
 
 signoff: all
 	signoff run $(CONFIG)

@@ -106,7 +106,7 @@ proc writepath::variant {latch variant {edge find}} {
     }
 
     lassign [size $netlist] devices width
-    set result [dict create devices $devices width $width]
+    set result [dict create devices $devices width $width run [generated::label]]
     set pairs [llength [dict get [spec::read $spec] pairs]]
     foreach corner [corners::read] {
         set corner_name [dict get $corner name]
@@ -223,7 +223,7 @@ proc writepath::table {latch results source} {
                 "     - [d_charge $result $corner_name d_charge_gate_low_%s_1f_ff]" \
                 "     - [figure $result $corner_name drive gate_charge_ff]" \
                 "     - $written" \
-                "     - [figure $result $corner_name drive delay_rise_ps %.0f]/[figure $result $corner_name drive delay_fall_ps %.0f]" \
+                "     - [regsub {^n/a/n/a$} "[figure $result $corner_name drive delay_rise_ps %.0f]/[figure $result $corner_name drive delay_fall_ps %.0f]" {none}]" \
                 "     - [join $rise {, }]" "     - [join $fall {, }]" "     - $hardened" \
                 "     - [figure $result $corner_name nodes least_fc]" \
                 "     - [figure $result $corner_name nodes recovery_ns %.3f]" \
@@ -260,8 +260,11 @@ proc writepath::main {arguments} {
             lassign $entry variant edge
             dict set results $variant [variant $latch $variant [expr {$edge eq "" ? "find" : $edge}]]
         }
+        set runs [lsort -unique [lmap {variant result} $results {
+            expr {[dict exists $result run] ? [dict get $result run] : "unknown"}
+        }]]
         generated::write doc/generated/writepath_$latch.rst \
-            [table $latch $results "runs at [generated::label]"]
+            [table $latch $results "runs at [join $runs {, }]"]
     }
 }
 

@@ -9,10 +9,12 @@ unstruck neighbours, so no single strike on a storage node can flip the
 cell. Q follows D while ``GATE`` is high, like ``sg13g2_dlhq_1``.
 
 The layout passes the kit's DRC and LVS, the abutment check and the ring
-deck inside ``make test``, and the cell is placed and routed in
-``blocks/central``. Its Liberty and Verilog views wait for the
-characteriser's setup, hold and pulse-width searches, and
-``signoff/pending`` says so.
+deck inside ``make test``, the cell is placed and routed in
+``blocks/central``, and its Liberty and Verilog views come from the
+characteriser. The present cell writes its nodes by contention, so the kit's
+smallest inverter cannot drive it (Write path, below). Its contention-free
+successor, ``dice_clocked``, is chosen on the schematic and waits for the
+redraw of the layout.
 
 Ports
 -----
@@ -227,3 +229,95 @@ the write before GATE crosses half the supply. The hold grows with the D
 slew, because the rule holds X0 to X3 within 10 % of the supply and the
 open transmission gates pass the start of a slow D edge to them. The kit
 comparison is in ``doc/comparison.rst``.
+
+Write path
+----------
+
+While GATE is high, eight transmission gates from D and its inverse ``Db``
+overpower the DICE's own cross-coupled devices. The drive bench
+(``char/drive.tcl``, README, Liberty and Verilog) shows what that costs on
+the extracted cell: D draws 60.7 fF over one edge at ``typ_1p20V_25C`` and
+57.5 fF at ``slow_1p08V_125C``, 22.6 and 22.2 times ``sg13g2_dlhq_1`` on
+the same bench, GATE draws 7.8 times the kit latch's charge, and
+``sg13g2_inv_1`` writes the cell in neither direction at either corner,
+while OpenSTA on the cell's Liberty reports 406 to 772 ps through the same
+two cells. A block built from these views would pass STA and fail in
+silicon. The figures are from runs of ``tilco_dicelatch_1_drive`` on the
+tree of commit 9b83545, and ``signoff/pending`` holds the five rows.
+
+A latch that writes without contention switches off, while GATE is high,
+every device that restores a node written from D, so that the write devices
+can be sized for speed and the restoring devices for recovery. D then drives
+only transistor gates, and GATE only the inputs of the clock copies. A
+strike on a clock copy in hold opens the writes that the copy enables and
+releases the restoring devices of those nodes at once. The DICE recovers
+from one struck node and from no declared pair, so each written node takes
+its own clock copy from GATE.
+
+The study compares six circuits on the schematic, each written with its spec
+file into ``tests/cases/dice/`` by ``tests/cases/dice/variants.tcl``.
+``tests/dice_cases.test`` checks that the committed files are the
+generator's output, that ``dice_contention`` holds exactly the devices of
+the cell's netlist, and that in every contention-free variant D reaches
+only gates, GATE only clock-copy inverters, no net enables the writes of
+more than one node, and every restoring path of a written node is off
+while GATE is high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - variant
+     - devices
+     - circuit
+   * - ``dice_contention``
+     - 24
+     - the present cell
+   * - ``dice_input_stage``
+     - 26
+     - the present cell behind a shared two-inverter input stage (0.55/0.84
+       um, then 2.96/4.48 um); the gates into ``X1`` and ``X3`` narrowed to
+       0.15/0.22 um so that the stage wins
+   * - ``dice_clocked``
+     - 34
+     - ``X1`` and ``X3`` written, each through a clocked inverter from D,
+       with their restoring devices clocked off while GATE is high; each of
+       the two with its own chain of three inverters from GATE, the write
+       PMOS closing one inverter after the write NMOS
+   * - ``dice_clocked_two``
+     - 30
+     - chains of two inverters, so that the write PMOS closes one inverter
+       before the NMOS
+   * - ``dice_clocked_light``
+     - 34
+     - ``dice_clocked`` with narrow chains (0.42/0.64 um)
+   * - ``dice_clocked_four``
+     - 62
+     - all four nodes written, each through its own clocked inverter and
+       chain
+
+The table below is written by ``char/writepath.tcl`` (``make study``):
+charges from the drive bench, the least single-net critical charge, the
+recovery time and the hardened setup at the second grid point from the node
+bench (``-find-edge``, every clock copy struck with D opposite the stored
+value), and the setup at the four diagonal points of the kit's constraint
+grid, with ``sg13g2_dlhq_1``'s Liberty figure there in brackets. The
+schematic has no wiring and no diffusion areas, so its figures are a bound
+for the drawn cell.
+
+.. include:: ../generated/writepath_dice.rst
+
+``dice_clocked`` meets every row of the write path at both corners on the
+schematic: it is written by ``sg13g2_inv_1``, its D charge is 2.5 times the
+kit latch's and its GATE charge 1.3 times, its setup on the diagonal is at
+least 119 ps (typ) and 139 ps (slow) inside the kit's figure plus 200 ps,
+every clock copy survives 1 pC, and it recovers within 1.0 ns. Closing the
+write PMOS before the NMOS (``dice_clocked_two``) leaves a falling write
+stalled at the NMOS threshold, and its falling setup misses the row at the
+two slowest diagonal points. The narrow chains of ``dice_clocked_light``
+save a quarter of the clock energy for half of the setup margin, and
+writing all four nodes (``dice_clocked_four``) doubles the clock energy for
+no gain in setup. The cost of the contention-free write is a positive hold
+(52 and 79 ps at the fastest slews at slow, against -147 and -61 ps for the
+kit latch), because the chains close the writes late, and about three
+times the kit latch's energy per GATE cycle. The cell takes ``dice_clocked``
+in its redraw, and its Liberty will carry that hold.

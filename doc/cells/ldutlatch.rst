@@ -3,24 +3,296 @@ tilco_ldutlatch_1
 
 ``tilco_ldutlatch_1`` is the library's double-node-upset-tolerant latch. It
 follows the parts and node names of Section 3.1 of *Novel Design of
-Low-power Double Node Upset Tolerant Latch Cell*: four transmission gates, a
-self-recovery module of three C-elements, a standard C-element and a
-clock-controlled C-element, with storage nodes S1 to S5. Q follows D while
-GATE is high and holds while GATE is low, as the kit's ``sg13g2_dlhq_1``.
-The paper's schematic (Fig. 7) is missing from the copy the library starts
-from, so the netlist below is the library's own reconstruction, chosen by
-the pair strikes of ``doc/hardening.rst`` on the schematic.
+Low-power Double Node Upset Tolerant Latch Cell*: a self-recovery module of
+three C-elements, a standard C-element and a clock-controlled C-element,
+with storage nodes S1 to S5. Q follows D while GATE is high and holds while
+GATE is low, as the kit's ``sg13g2_dlhq_1``. The paper's schematic (Fig. 7)
+is missing from the copy the library starts from, so the netlist is the
+library's own reconstruction, chosen by the pair strikes of
+``doc/hardening.rst`` and by the write-path study below.
 
-So far only the schematic exists. The cell's schematic is the
-54-transistor circuit of the write-path study at the end of this page,
-which writes in 116 ps (D rising) and 92 ps (D falling) at the slow corner,
-recovers from every one of the ten declared pairs in every hold state at
-both corners, and is upset by no single strike below 897.7 fC. The sections
-before the write-path study describe the 46-transistor repair that it
-starts from, as the record of the reconstruction.
+So far only the schematic exists. It is the 78-transistor circuit
+``ldut_ci_faster``, which writes without contention: while GATE is high
+every device that restores a written node is switched off by the clock, D
+drives one inverter, and the kit's smallest inverter writes the cell. On
+the schematic it recovers from every one of the ten declared pairs in every
+hold state at both corners, and from every single strike at Qpair within
+0.995 ns. Its setup meets the library's row at fifteen of the sixteen
+points of the kit's constraint grid at the slow corner and misses it by
+21 ps at the sixteenth.
+The sections after the study are the record of the reconstruction and of
+the first schematics, which wrote by contention.
+
+Circuit
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - inputs
+     - output
+     - transistors
+   * - input inverter (1.48/2.24 um)
+     - D
+     - ``Db``
+     - 2
+   * - three clock copies, each two inverters (first 0.84/0.42 um, of low
+       threshold, then 0.42/0.64 um)
+     - GATE
+     - ``ckb1``/``ck1`` to ``ckb3``/``ck3``
+     - 12
+   * - clocked write inverters, on while GATE is high (0.64/1.0 um, Q
+       0.74/1.12 um)
+     - ``Db``
+     - S1 and S2 (copy 1), S3 and S4 (copy 2), Q (copy 3)
+     - 20
+   * - module C-elements (0.84/1.28 um)
+     - S2, S4, Q / S1, S4, Q / S1, S2, Q
+     - ``S1b``, ``S2b``, ``S4b``
+     - 18
+   * - clocked restoring inverters, on while GATE is low (0.64/0.96 um)
+     - ``S1b``, ``S2b``, ``S4b``, and ``S1b`` for S3
+     - S1, S2, S4, S3
+     - 16
+   * - standard C-element (0.64/0.96 um)
+     - S2, S3
+     - S5
+     - 4
+   * - clock-controlled C-element, on while GATE is low (0.84/1.6 um)
+     - S5, ``S4b``
+     - Q
+     - 6
+
+The restoring devices of each group take the next group's clock copy
+(group 1 on copy 2, group 2 on copy 3, group 3 on copy 1). A strike on a
+copy in hold then opens the writes of its own group against restoring
+devices that stay on, and releases only the restoring devices of another
+group, whose writes stay shut. In normal operation the copies switch
+together, so the writes and the restoring devices overlap only by the skew
+between copies. The low threshold of each copy's first inverter closes the
+writes later on a slow GATE edge, which buys setup at the large slews of
+the grid and costs hold. No transistor has its source and drain on the two
+nodes of a declared pair.
+
+Departures from the text
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+1. The writes are clocked inverters from one input inverter, not the
+   paper's transmission gates from D, so that nothing fights a write and D
+   drives two gates. A variant that keeps the four transmission gates
+   (``ldut_tg1_hold``, below) misses the recovery time.
+2. Every restoring device of a written node is clocked off while GATE is
+   high. The module C-elements are not clocked, because no write drives
+   their outputs.
+3. Q is written directly, and the clock-controlled C-element is off while
+   GATE is high, with no inverter mode and no final transmission gate.
+4. S3 is held from ``S1b`` through a clocked inverter. A gate from S4 would
+   put one channel across the pair <S3, S4>, and ``S1b`` takes load off
+   ``S4b``.
+5. Q is the third input of every module C-element, so that no declared pair
+   gives a module C-element three wrong inputs. The earlier schematics had
+   a separate net X there, which was the slowest node to recover.
+6. The gate clock is split into three copies, each enabling the writes of
+   at most two nodes, so that a strike on one copy acts as a pair strike.
+
+Write path
+----------
+
+The first schematics wrote their nodes by contention: while GATE was high,
+transmission gates from D overpowered the module's own narrow inverters.
+The drive bench (``char/drive.tcl``, README, Liberty and Verilog) on the
+last of them, ``ldut_x54q``, found D drawing 85 to 100 fF over one edge (37
+times ``sg13g2_dlhq_1``, growing with the load on Q) and ``sg13g2_inv_1``
+writing it only to 0 (runs of ``tilco_ldutlatch_1_drive`` on the tree of
+commit 9b83545). Its setup at the slow corner grows to 1898 ps (D rising)
+and 2761 ps (D falling) at the slowest point of the grid, because the
+restoring inverters, which must lose every write, are too weak to settle
+the module quickly, and after the pair <S2, S5> at Qpair a node was still
+off its rail 1.5 ns later.
+
+The study compares contention circuits, a shared input stage and two
+families of contention-free circuits, each a deck of ``tests/cases/ldut/``
+with its spec file. ``readings.tcl`` writes the first schematics,
+``writepath_tg.tcl`` the shared input stage and the variants that keep the
+paper's transmission gates, and ``writepath_clocked.tcl`` the variants
+with clocked write inverters. Every contention-free variant splits the
+clock into copies that enable at most two written nodes each (review R31).
+
+.. list-table::
+   :header-rows: 1
+
+   * - variant
+     - devices
+     - circuit
+   * - ``ldut_x54q``
+     - 54
+     - the last contention schematic (Write path of the first schematics,
+       below)
+   * - ``ldut_x54q_buffered``
+     - 58
+     - ``ldut_x54q`` behind a shared two-inverter input stage (0.55/0.84 um,
+       then 1.92/2.56 um)
+   * - ``ldut_tg1_hold``
+     - 88
+     - the paper's transmission gates into S1 to S4, X and an inverted Q,
+       fed from one input inverter; the module inverters, S3's hold, X's
+       hold and the Q stage clocked off while GATE is high; three clock
+       copies of four inverters, the restoring devices on the third and
+       fourth
+   * - ``ldut_ci_probe``
+     - 84
+     - clocked write inverters from one input inverter into S1 to S4, X
+       and Q in three groups, restoring devices on the write copies
+   * - ``ldut_ci_next_s5``
+     - 78
+     - the cell's circuit with an input inverter of 0.74/1.12 um
+   * - ``ldut_ci_faster``
+     - 78
+     - the cell (Circuit, above)
+
+.. include:: ../generated/writepath_ldut.rst
+
+The table is written by ``char/writepath.tcl`` (``make study``) with the
+benches of the DICE study (``doc/cells/dicelatch.rst``, Write path). The
+hardened-setup search costs about 20 minutes of one core a corner on these
+circuits, so it is run only for the contention-free variants of the paper's
+gates and of the probe, and the cell's figure is the one of its spec file.
+For ``ldut_x54q`` it was 510/545 ps at ``typ_1p20V_25C`` and 609/627 ps at
+``slow_1p08V_125C`` (Hardened setup, below), and ``ldut_ci_next_s5`` gave
+557/545 ps and 762/768 ps in the ``make compare`` run of commit 1641d78.
+
+Neither contention remedy works alone. The shared input stage loads D as
+the kit latch does, but it must be wide enough to win against the module,
+and its setup then grows past the row at every point of the diagonal. The
+contention-free circuits are written by ``sg13g2_inv_1`` and load D and
+GATE within the rows, and every clock copy survives 1 pC. What separates
+them is the setup at slow D ramps and the recovery time.
+
+The variant that keeps the paper's transmission gates, ``ldut_tg1_hold``,
+meets the setup on the diagonal with 7 ps to spare at the slowest point,
+but it recovers in 1.35 ns at the slow corner. Fourteen single nets recover
+in more than 1.0 ns there, the stack node ``Qb_p2`` of its clock-controlled
+C-element last, with ``S4b`` the last node back, and the slowest declared
+pair, <S2, S5>, takes 1.13 ns. The gates are therefore not kept.
+
+In the clocked-inverter circuits, enabling the restoring devices later than
+the writes close gained only 13 to 17 ps of setup, because the module does
+not set it. At a slow D ramp the input inverter switches about 590 ps after
+D crosses half the supply and the written nodes follow about 260 ps later,
+with the devices near their threshold. Two changes buy the setup: a low
+threshold on the first inverter of each clock copy, which closes the writes
+later, and a wider input inverter. A late enable adds its delay to the
+recovery from every clock-copy strike (1.35 to 1.45 ns), so the cell has
+none. Dropping X for Q as the module's third input, widening the module,
+and clocking each group's restoring devices from the next copy brought the
+clock strikes to 0.94 ns or less.
+
+Setup of the cell over the constraint grid
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The margin below is ``sg13g2_dlhq_1``'s Liberty setup at each point plus
+200 ps, less the cell's setup from ``char/study.tcl -points`` on the deck
+``ldut_ci_faster`` at ``slow_1p08V_125C`` (run on the tree of commit
+1641d78 with the deck's generator changed as committed in d805323). The
+first index is the D slew and the second the GATE slew of the kit's
+``CONSTRAINT_4x4`` template (0.0186, 0.51636, 1.263 and 2.5074 ns).
+
+.. list-table:: Setup margin at ``slow_1p08V_125C``, D rising / falling (ps)
+   :header-rows: 1
+
+   * - D slew
+     - GATE 0.0186 ns
+     - GATE 0.51636 ns
+     - GATE 1.263 ns
+     - GATE 2.5074 ns
+   * - 0.0186 ns
+     - 92.7 / 133.4
+     - 144.6 / 202.4
+     - 86.3 / 310.5
+     - -21.0 / 427.2
+   * - 0.51636 ns
+     - 84.6 / 108.1
+     - 135.3 / 176.5
+     - 169.1 / 280.7
+     - 148.1 / 408.4
+   * - 1.263 ns
+     - 70.1 / 72.8
+     - 120.3 / 140.3
+     - 172.5 / 248.6
+     - 228.4 / 374.4
+   * - 2.5074 ns
+     - 61.1 / 27.1
+     - 110.4 / 94.9
+     - 166.8 / 205.8
+     - 273.5 / 333.1
+
+The one miss is D rising at the fastest D slew and the slowest GATE slew,
+where the cell's setup is 408 ps against the kit's 187 ps. With the
+narrower input inverter of ``ldut_ci_next_s5`` that point passed by 21 ps,
+but five points with a slow D ramp and a fast GATE missed by up to 172 ps.
+At ``typ_1p20V_25C`` every point passes, the least margin 32.9 ps at the
+same point. ``signoff/pending`` holds the miss (``ldut:setup_grid``).
+
+Clock groups and undeclared pairs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A review draw of 20 undeclared pairs on ``ldut_x54q`` (seed 20261224, at
+Qpair, both corners) found four that failed. ``ldut_pairs`` strikes each of
+them on the cell beside the declared pairs, prints them and never counts
+them (``-extra``). On ``ldut_ci_faster`` the nets keep their names.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pair
+     - ``slow_1p08V_125C``
+     - ``typ_1p20V_25C``
+   * - <``S1b``, ``S2b``>
+     - not recovered in any state, Q right
+     - the same
+   * - <``S2b``, ``S4b_p2``>
+     - not recovered in Q0 D0 and Q0 D1, Q wrong
+     - the same
+   * - <``ckb1``, Q>
+     - recovered, Q crosses half the supply
+     - not recovered in Q1 D0, Q wrong
+   * - <``ckb1``, ``ckb2``>
+     - recovered
+     - recovered
+
+The reasons follow from the circuit and were not traced in the waveforms.
+``S1b`` and ``S2b`` drive the restoring inverters of S1 and S2, so the
+first pair writes the declared pair <S1, S2> wrong and leaves two module
+outputs wrong with it, and every module C-element then has at most one
+right input of its own to restore from. ``S4b_p2`` is the stack node
+between the S2 and Q devices of the ``S4b`` pull-up, so a strike on it
+with ``S2b`` acts on two of the three module outputs as well. ``ckb1``
+opens the writes of S1 and S2 from ``Db``, and with Q, the third input of
+every module C-element, struck at the same time the module has no right
+majority left.
+
+These are listed misses of pairs that the specification does not declare
+(figures from the ``ldut_pairs`` runs of ``signoff sim`` on the tree of
+commit 1641d78, where the circuit was ``ldut_ci_next_s5``, and from the
+same bench on ``ldut_ci_faster``). X is no longer a net of the cell, so
+the question whether it is a storage node is settled by its removal: the
+spec file lists S1 to S5 and the three module outputs.
+
+Feedback-cut fault
+~~~~~~~~~~~~~~~~~~
+
+The planted fault ``ldut_feedback_cut`` cuts the feedback input Q of the
+three module C-elements and ties it on, so that each falls back to two
+inputs. On the cell's schematic the latch then still holds in every
+control run, and it recovers 7 of 10 pairs at both corners, losing
+<S1, S2>, <S1, S4> and <S2, S4>, under the 90 % of the row.
 
 Circuit of the first repair
 ---------------------------
+
+This section and the ones after it are the record of the reconstruction
+and of the first schematics, which wrote by contention.
 
 .. list-table::
    :header-rows: 1
@@ -266,8 +538,8 @@ inverters, a strike on ``ckb1`` opens TG1 and TG2 only, which acts as the
 pair <S1, S2>, and a strike on ``ckb2`` opens TG3 only. Neither clock node
 then fails below 1 pC.
 
-Departures from the text
-------------------------
+Departures of the first repair
+------------------------------
 
 These are the library's own, each with the pair table before and after it
 above.
@@ -324,8 +596,8 @@ The rising setup time at the slow corner is thus between 0.7 and 1.0 ns,
 far longer than a plain latch's. The characteriser's search below
 measures it.
 
-Write path
-----------
+Write path of the first schematics
+----------------------------------
 
 The first repair writes slowly, because TG1 and TG2 must overpower the
 module's output inverters until D has passed through S5 and Q and the
@@ -527,33 +799,29 @@ declared pair. The ``x54q`` circuits meet every target of the write path at
 both corners: the larger setup of the two D edges at most the kit latch's
 larger one (157 ps slow, 98 ps typ), the larger D to Q at most the kit
 latch's (278 ps slow, 176 ps typ), ten of ten pairs, every single-node
-critical charge above Qpair, and at most 60 transistors. The cell takes
-``ldut_x54q``, the smallest of them that meets all targets. The Q write
+critical charge above Qpair, and at most 60 transistors. The cell took
+``ldut_x54q``, the smallest of them that met all targets, until the
+contention-free write replaced it. The Q write
 gate is driven from D directly, so D carries five write gates and the X
 gate, and the study's ideal D source makes the 22 ps falling D to Q
 optimistic; the Liberty of the drawn cell will give the delay with a real
 driver. The hold with D falling is about 61 ps at the slow corner in every
 ``x54q`` circuit, against 32 ps in the first repair.
 
-X is not a storage node of the spec file. In hold it is joined to Q through
-a gate that stays on, so it holds no value of its own, and a strike on X
-is restored from Q at every charge up to 1 pC in every hold state
+X was not a storage node of the spec file. In hold it was joined to Q through
+a gate that stayed on, so it held no value of its own, and a strike on X
+was restored from Q at every charge up to 1 pC in every hold state
 (``ldut_x54q``, both corners), where every judged node also ends right.
 
 The schematic ``cells/tilco_ldutlatch_1/tilco_ldutlatch_1.sch`` is written
-from ``tests/cases/ldut/ldut_x54q.spice`` by
-``cells/tilco_ldutlatch_1/schematic.tcl``, which places every device and
-joins it by net labels. The planted fault ``ldut_feedback_cut`` now cuts
-the feedback input X of the three module C-elements and ties it on, so that
-each falls back to two inputs. On ``ldut_x54q`` at ``typ_1p20V_25C`` the
-latch then still holds in every control run and recovers 7 of 10 pairs,
-losing <S1, S2>, <S1, S4> and <S2, S4>, under the 90 % of the row.
-
-The undeclared pair <S1b, S4b_p2>, which a random draw of the review found
-not recovered on the first repair, is struck by the pair bench beside the
-declared pairs and printed, never counted. On the chosen circuit it is
-still not recovered in the states Q0 D0 and Q0 D1 at both corners (signoff
-runs of ``ldut_pairs``), a listed miss.
+from a study deck by ``cells/tilco_ldutlatch_1/schematic.tcl``, which
+places every device and joins it by net labels; today the deck is
+``tests/cases/ldut/ldut_ci_faster.spice``. On ``ldut_x54q`` the planted
+fault cut the feedback input X of the three module C-elements, and the
+latch recovered 7 of 10 pairs at ``typ_1p20V_25C``. The undeclared pair
+<S1b, S4b_p2>, which a random draw of the review found not recovered on
+the first repair, was still not recovered on ``ldut_x54q`` in the states
+Q0 D0 and Q0 D1 at both corners.
 
 Setup, hold and pulse width of the cell
 ---------------------------------------

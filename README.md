@@ -74,7 +74,7 @@ and never copies or wraps its checks.
 | `make signoff` | `signoff run signoff/tilco.toml` |
 | `make suites` | runs the tcltest suites alone (`tclsh tests/all.tcl`), without the rebuild and sign-off |
 | `make compare` | `char/compare.tcl` (the inverter and the DICE latch against `sg13g2_inv_2` and `sg13g2_dlhq_1`) `char/drive.tcl -write-reference` (the drive figures of `sg13g2_dlhq_1`, `char/kit_drive.txt`) and `inject/compare.tcl` (the node benches of `sg13g2_dlhq_1` and the Tilco cells through `signoff sim` at both corners, `inject/qpair.txt`, and the hardened setup of both latches into their spec files), writing `doc/generated/` (not part of CI; the parts took between 1 and 20 minutes each on 8 cores); `tclsh inject/compare.tcl -hardened CELL` finds one latch's hardened setup alone |
-| `make study` | setup, hold, pulse width and D to Q of the LDUT schematic beside the extracted `sg13g2_dlhq_1`, `doc/generated/ldut_schematic_timing.rst` (`char/study.tcl`, not part of CI); `tclsh char/study.tcl CELL NETLIST SPEC` runs one study deck |
+| `make study` | setup, hold, pulse width and D to Q of the LDUT schematic beside the extracted `sg13g2_dlhq_1`, `doc/generated/ldut_schematic_timing.rst` (`char/study.tcl`), and the write-path study of both latches on the decks of `tests/cases/dice/` and `tests/cases/ldut/`, `doc/generated/writepath_dice.rst` and `writepath_ldut.rst` (`char/writepath.tcl`: drive, node with hardened setup, pair and diagonal setup runs of every variant at both corners; about 70 minutes on 4 cores, not part of CI); `tclsh char/study.tcl CELL NETLIST SPEC ?-points 'i,j ...'?` runs one study deck, at chosen points of the constraint grid |
 
 A missing or garbled schematic, layout script or spec file stops the build
 with an error that names the file, and nothing under `views/` changes. The
