@@ -840,7 +840,8 @@ A write at the Liberty setup is not yet hardened when GATE closes
 (``doc/hardening.rst``). ``make compare`` finds the hardened setup of the
 cell by bisection at the second point of the constraint grid (D and GATE
 slews of 0.51636 ns), and writes it into the spec file. The strike set is
-every one of the 30 struck nets, each above Qpair, and the ten pairs.
+every struck net above Qpair (all 52 of the cell, clock copies included)
+and the ten pairs.
 
 .. list-table:: Hardened setup at D and GATE slews of 0.51636 ns (ps), D rising / falling
    :header-rows: 1
@@ -857,7 +858,7 @@ every one of the 30 struck nets, each above Qpair, and the ten pairs.
    * - ``ldut_x54``
      - 522 / 563
      - 627 / 668
-   * - ``tilco_ldutlatch_1`` (``ldut_x54q``)
+   * - ``ldut_x54q``
      - 510 / 545
      - 609 / 627
    * - ``ldut_x54q_tri``
@@ -866,14 +867,22 @@ every one of the 30 struck nets, each above Qpair, and the ten pairs.
    * - ``ldut_x54q_long_module``
      - 492 / 533
      - 598 / 621
+   * - ``ldut_ci_next_s5``
+     - 557 / 545
+     - 762 / 768
+   * - ``tilco_ldutlatch_1`` (``ldut_ci_faster``)
+     - 486 / 481
+     - 680 / 686
    * - twice the larger setup of ``sg13g2_dlhq_1`` by the same search
      - 387
      - 557
 
 The cell's figures are those of its spec file, from ``signoff sim
-tilco_ldutlatch_1_hardened`` on the tree of commit 02c48aa with the pair
-bench's undeclared-pair option and the study generator's resizing calls
-uncommitted (neither enters the run). The other circuits were searched by
+tilco_ldutlatch_1_hardened`` (``make compare``) on the tree of commit
+1641d78 with the schematic of ``ldut_ci_faster`` uncommitted (committed
+unchanged in d805323), and those of ``ldut_ci_next_s5`` from the same bench
+on commit 1641d78 when it was the schematic. ``ldut_x54q``'s figures are
+from the same bench on the tree of commit 02c48aa. The other circuits were searched by
 ``inject/nodes.tcl -find-edge`` on their study decks, ``ldut_x54q_tri`` and
 ``ldut_x54q_long_module`` on the tree of commit 00facf4 with two jobs and
 the others on that of commit 3f4ca14 with one, with X among the judged
@@ -882,7 +891,9 @@ same grid point is 193 ps (typ) and 279 ps (slow), from ``char/compare.tcl``
 at commit 6575aba.
 
 No circuit meets the target of at most twice the kit latch's larger
-setup. The fifth write gate and the module input X halve the first
+setup. The contention-free cell is faster than ``ldut_x54q`` at the typical
+corner and slower at the slow one, where its clock copies close the writes
+late and the module settles after them. The fifth write gate and the module input X halve the first
 repair's figure, but writing Q from D does not move it (``ldut_x52`` and
 ``ldut_x54q`` agree within 23 ps), because the window is set by the
 module's C-elements and their narrow inverters settling after the write,

@@ -14,7 +14,7 @@ devices. The row template, its rule arithmetic and its ring rules are in
 |---|---|---|---|---|---|---|
 | `tilco_inv_2` | inverter, drive 2 | A Y | none | none | 4 sites, 1.92 um | layout, LVS, LEF, Liberty, Verilog |
 | `tilco_celem2_1` | static two-input C-element | A B Y | Y, Yb | ptap1 and ntap1 around all 14 devices | 11 sites, 5.28 um | layout, LVS, LEF, Liberty, Verilog, node bench |
-| `tilco_ldutlatch_1` | double-node-upset-tolerant latch, 54 transistors | D GATE Q | S1 to S5, S1b, S2b, S4b | ptap1 and ntap1 around their drivers | not drawn | schematic, node and pair benches on the schematic |
+| `tilco_ldutlatch_1` | double-node-upset-tolerant latch, 78 transistors, written without contention | D GATE Q | S1 to S5, S1b, S2b, S4b | ptap1 and ntap1 around their drivers | not drawn | schematic, node and pair benches on the schematic |
 | `tilco_dicelatch_1` | DICE latch, 24 devices | D GATE Q | X0 to X3 | a ptap1 and an ntap1 ring for each half | 38 sites, 18.24 um | layout, LVS, LEF, Liberty, Verilog, node bench |
 
 All cells use `VDD` and `VSS` on Metal1 rails centred on the bottom and top
@@ -180,16 +180,21 @@ the kit's `sg13g2_dlhq_1` at `qint` (17.2 fC). The C-element's least is
 the tables of both cells and Qpair are in
 [doc/hardening.rst](doc/hardening.rst).
 
-`tilco_ldutlatch_1` exists as a schematic of 54 transistors, chosen by the
-write-path study of [doc/cells/ldutlatch.rst](doc/cells/ldutlatch.rst). Its
-benches run on the schematic inside `signoff run` until the layout is
-drawn: it recovers from all ten declared pairs in every hold state at both
-corners (row `ldut_pairs_recovered`, at least 90 %), and no single strike
-upsets it below 897.7 fC (row `ldut_least_qcrit`, at least the pair charge
-of 109.5 fC). The pair bench also strikes the undeclared pair
-<S1b, S4b_p2> and prints it as a miss where it does not recover. The
-planted fault `tests/faults/ldut_feedback_cut.patch` cuts the feedback
-input X of the three module C-elements and must make the first row fail.
+`tilco_ldutlatch_1` exists as a schematic of 78 transistors, chosen by the
+write-path study of [doc/cells/ldutlatch.rst](doc/cells/ldutlatch.rst). It
+writes without contention: clocked inverters from one input inverter write
+its nodes in three clock groups, and every device that restores a written
+node is clocked off while GATE is high. Its benches run on the schematic
+inside `signoff run` until the layout is drawn: it recovers from all ten
+declared pairs in every hold state at both corners (row
+`ldut_pairs_recovered`, at least 90 %), no single strike upsets it below
+the pair charge (row `ldut_least_qcrit`), every net and pair struck at
+Qpair recovers within 1.0 ns (row `ldut_recovery`), and `sg13g2_inv_1`
+writes it with D and GATE charges within the drive rows. The pair bench
+also strikes four undeclared pairs of a review draw and prints them as
+misses where they do not recover. The planted fault
+`tests/faults/ldut_feedback_cut.patch` cuts the feedback input Q of the
+three module C-elements and must make the first row fail.
 
 Each latch's spec file states its hardened setup, the least lead of D
 over the closing GATE edge at which every strike of the edge set (each net
