@@ -239,7 +239,8 @@ proc writepath::table {latch results source} {
             }
             foreach bench {drive nodes pairs} {
                 if {[dict exists $result $corner_name $bench failed]} {
-                    lappend lines "At $corner_name, [dict get $result $corner_name $bench failed] (``$variant``)." ""
+                    set message [lindex [split [dict get $result $corner_name $bench failed] ";"] 0]
+                    lappend lines "At $corner_name, $message, and others (``$variant``)." ""
                 }
             }
         }

@@ -274,3 +274,13 @@ multiplexer about a minute each, so all node benches together are projected
 at about 13 minutes before the toggle bench. That leaves no room for the
 toggle bench under the 13-minute line, and ``signoff/pending`` holds it as
 ``ci:injection_budget`` until the clock gate's bench is measured.
+
+With the drive bench, the recovery step and the contention-free LDUT
+schematic (78 transistors, 52 struck nets), a run of ``bash .ci/run`` in a
+clean clone of commit a36b971 held to 2 cores with ``taskset -c 0,1`` took
+2353 s in all: 1029 s for the tcltest suites (281 cases, the characteriser's
+suite building both Liberty files the longest), 9.4 s for ``make all``,
+5.6 s for ``make rules`` and 1309 s for ``signoff run``. Inside it ``spec``
+took 1254 s, side by side with ``arcs`` (1255 s) and ``logic`` (1175 s),
+and ``faults`` 53 s. A second clone of the same commit, on the other six
+cores at the same time as the write-path study, took 1847 s.

@@ -151,6 +151,12 @@ clock into copies that enable at most two written nodes each (review R31).
      - 78
      - the cell (Circuit, above)
 
+The other decks of ``writepath_tg.tcl`` and ``writepath_clocked.tcl`` are
+steps of the search (their title lines say what each changes). They were
+screened by the setup on the diagonal at the slow corner and by node
+benches on chosen nets, and the figures quoted for them below come from
+those screening runs on the trees of commits 902e382 to 1641d78.
+
 .. include:: ../generated/writepath_ldut.rst
 
 The table is written by ``char/writepath.tcl`` (``make study``) with the
