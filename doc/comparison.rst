@@ -100,19 +100,19 @@ same point is given for scale.
    * - ``tilco_dicelatch_1``
      - 504 / 609
      - 557 / 668
-   * - ``tilco_ldutlatch_1`` (schematic)
-     - 510 / 545
-     - 609 / 627
+   * - ``tilco_ldutlatch_1`` (schematic, 2 fF on Q)
+     - 486 / 481
+     - 680 / 686
    * - ``sg13g2_dlhq_1``, functional setup only
      - 193 / 17
      - 279 / 43
 
 The DICE latch's figures are at or below its functional setup at that point
 (507 ps and 679 ps at ``typ_1p20V_25C``), so for the DICE latch a write that
-meets the Liberty setup is also hardened. The LDUT latch's functional
-setup is only 70 ps and 61 ps at the fastest slews at ``typ_1p20V_25C``
-(``doc/cells/ldutlatch.rst``), but its module settles late after the write,
-so its hardened setup is about that of the DICE latch.
+meets the Liberty setup is also hardened. The LDUT latch needs D 171 ps
+and 86 ps ahead at the fastest slews at ``typ_1p20V_25C`` before every
+storage node takes the value (write-path table of
+``doc/cells/ldutlatch.rst``).
 
 Critical charge
 ---------------

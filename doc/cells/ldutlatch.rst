@@ -17,7 +17,8 @@ every device that restores a written node is switched off by the clock, D
 drives one inverter, and the kit's smallest inverter writes the cell. On
 the schematic it recovers from every one of the ten declared pairs in every
 hold state at both corners, and from every single strike at Qpair within
-0.995 ns. Its setup meets the library's row at fifteen of the sixteen
+0.995 ns with 2 fF on Q. Q is a storage node, so a larger load on Q
+lengthens the recovery and the hardened setup. Its setup meets the library's row at fifteen of the sixteen
 points of the kit's constraint grid at the slow corner and misses it by
 21 ps at the sixteenth.
 The sections after the study are the record of the reconstruction and of
@@ -833,9 +834,12 @@ Setup, hold and pulse width of the cell
 ---------------------------------------
 
 ``make study`` puts the cell's schematic through the same searches beside
-the extracted ``sg13g2_dlhq_1``, judged on Q and the eight storage nodes of
-the spec file. The table is ``doc/generated/ldut_schematic_timing.rst``,
-written by ``char/study.tcl`` with the run that made it.
+the extracted ``sg13g2_dlhq_1``, judged on Q and the storage nodes of the
+spec file. The table is ``doc/generated/ldut_schematic_timing.rst``,
+written by ``char/study.tcl`` with the run that made it. It was made at
+commit a0d7ae5, when the schematic was ``ldut_x54q``, so its rows
+``tilco_ldutlatch_1 (schematic)`` give ``ldut_x54q``'s figures, not the
+present cell's.
 
 .. include:: ../generated/ldut_schematic_timing.rst
 
@@ -847,7 +851,7 @@ A write at the Liberty setup is not yet hardened when GATE closes
 cell by bisection at the second point of the constraint grid (D and GATE
 slews of 0.51636 ns), and writes it into the spec file. The strike set is
 every struck net above Qpair (all 52 of the cell, clock copies included)
-and the ten pairs.
+and the ten pairs, with 2 fF on Q.
 
 .. list-table:: Hardened setup at D and GATE slews of 0.51636 ns (ps), D rising / falling
    :header-rows: 1
