@@ -18,9 +18,9 @@ drives one inverter, and the kit's smallest inverter writes the cell. On
 the schematic it recovers from every one of the ten declared pairs in every
 hold state at both corners, and from every single strike at Qpair within
 0.995 ns with 2 fF on Q. Q is a storage node, so a larger load on Q
-lengthens the recovery and the hardened setup. Its setup meets the library's row at fifteen of the sixteen
-points of the kit's constraint grid at the slow corner and misses it by
-21 ps at the sixteenth.
+lengthens the recovery and the hardened setup. Its setup meets the
+library's row at fifteen of the sixteen points of the kit's constraint
+grid at the slow corner and misses it by 21 ps at the sixteenth.
 The sections after the study are the record of the reconstruction and of
 the first schematics, which wrote by contention.
 

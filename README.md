@@ -190,9 +190,9 @@ declared pairs in every hold state at both corners (row
 `ldut_pairs_recovered`, at least 90 %), no single strike upsets it below
 the pair charge (row `ldut_least_qcrit`), every net and pair struck at
 Qpair recovers within 1.0 ns with 2 fF on Q (row `ldut_recovery`), and
-`sg13g2_inv_1` writes it with D and GATE charges within the drive rows. The pair bench
-also strikes four undeclared pairs of a review draw and prints them as
-misses where they do not recover. The planted fault
+`sg13g2_inv_1` writes it with D and GATE charges within the drive rows.
+The pair bench also strikes four undeclared pairs of a review draw and
+prints them as misses where they do not recover. The planted fault
 `tests/faults/ldut_feedback_cut.patch` cuts the feedback input Q of the
 three module C-elements and must make the first row fail.
 
@@ -204,8 +204,7 @@ bisection, and the node bench of each latch checks it inside `signoff run`
 (rows `dice_edge_*` and `ldut_edge_*`): every strike recovers at the stated
 lead and one fails at 0.9 times it. The LDUT latch's figure, with 2 fF
 on Q, misses its target of twice the kit latch's setup, which
-`signoff/pending` records
-([doc/cells/ldutlatch.rst](doc/cells/ldutlatch.rst)).
+`signoff/pending` records ([doc/cells/ldutlatch.rst](doc/cells/ldutlatch.rst)).
 
 `tilco_dicelatch_1` is drawn, and its node bench runs on its extracted
 netlist inside `signoff run`. Its storage nodes survive 1 pC; its least
